@@ -1,0 +1,67 @@
+# zipdelaygen: views, netlists, Liberty and sign-off of the cell library
+
+CELLS := zdg_inv_1 zdg_tap_1 zdg_fill_1
+CORNERS := tt_027C_0v50 ss_n40C_0v50
+JOBS ?= 2
+CONFIG := signoff/zipdelaygen.toml
+LIMITS := signoff/zipdelaygen.limits.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+export OMP_NUM_THREADS := 1
+
+LEAVES := $(wildcard leaf/*.mag leaf/*.spice) leaf/sizes.tcl
+GEN := tech/template.tcl gen/recipes.tcl gen/build.tcl
+CHAR := $(wildcard char/*.tcl)
+
+.PHONY: all views netlists extract lib verilog update test unit signoff balance clean
+
+all: lib verilog
+
+views: build/views.stamp
+netlists: $(CELLS:%=build/cells/%.spice)
+extract: build/extracted.stamp
+lib: $(CORNERS:%=build/lib/zipdelaygen__%.lib)
+verilog: $(CELLS:%=build/verilog/%.v)
+
+build/views.stamp: $(GEN) $(LEAVES)
+	@mkdir -p build
+	CELLS="$(CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) gen/build.tcl > build/views.log 2>&1 \
+		|| { tail -20 build/views.log; exit 1; }
+	@touch $@
+
+build/cells/%.spice: gen/netlist.tcl gen/recipes.tcl $(LEAVES)
+	tclsh gen/netlist.tcl $*
+
+# signoff extract matches the layout against the committed schematic
+build/extracted.stamp: build/views.stamp $(CELLS:%=cells/%.spice) $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS)
+	@touch $@
+
+build/lib/zipdelaygen__%.lib: build/extracted.stamp $(CHAR) $(CONFIG) $(LIMITS)
+	tclsh char/char.tcl --netlists build/extracted --config $(CONFIG) --limits $(LIMITS) \
+		--jobs $(JOBS) --out build/lib --lef build/lef --corner $* $(CELLS)
+
+build/verilog/%.v: $(CORNERS:%=build/lib/zipdelaygen__%.lib) char/specify.tcl
+	tclsh char/specify.tcl --lib build/lib/zipdelaygen__ss_n40C_0v50.lib --out build/verilog $*
+
+# the committed views; CI never runs this, so rebuilt compares against them
+update: all netlists
+	mkdir -p cells lef lib verilog
+	cp $(CELLS:%=build/cells/%.spice) cells/
+	cp $(CELLS:%=build/lef/%.lef) build/lef/unitzdg.lef lef/
+	cp $(CORNERS:%=build/lib/zipdelaygen__%.lib) lib/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
+
+unit:
+	tclsh tests/run.tcl
+
+signoff: all netlists
+	signoff run $(CONFIG)
+
+test: unit
+	$(MAKE) signoff
+
+balance:
+	tclsh leaf/balance.tcl
+
+clean:
+	rm -rf build

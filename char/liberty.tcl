@@ -1,0 +1,310 @@
+namespace eval liberty {}
+
+proc liberty::number {value} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "not a finite number: '$value'"
+    }
+    return [format %.6g $value]
+}
+
+proc liberty::quoted_list {values} {
+    return "\"[join [lmap value $values {liberty::number $value}] {, }]\""
+}
+
+# one two-index table; a row or column short of the index stops the write
+proc liberty::table {indent name template index1 index2 rows} {
+    if {[llength $rows] != [llength $index1]} {
+        error "table $name: [llength $rows] rows for [llength $index1] index_1 values"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $index2]} {
+            error "table $name: a row of [llength $row] values for [llength $index2] index_2 values"
+        }
+    }
+    set pad [string repeat " " $indent]
+    set lines [list "$pad$name (\"$template\") \{"]
+    lappend lines "$pad    index_1([liberty::quoted_list $index1]);"
+    lappend lines "$pad    index_2([liberty::quoted_list $index2]);"
+    set quoted [lmap row $rows {liberty::quoted_list $row}]
+    lappend lines "$pad    values([join $quoted ", \\\n$pad        "]);"
+    lappend lines "$pad\}"
+    return [join $lines \n]
+}
+
+proc liberty::placeholder {count} {
+    set list {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend list $i
+    }
+    return [liberty::quoted_list $list]
+}
+
+proc liberty::write {path source library corner grid cells} {
+    set vdd [dict get $corner vdd]
+    set size [llength [dict get $grid slews]]x[llength [dict get $grid loads]]
+    set out {}
+    lappend out "/* $source */"
+    lappend out "library (\"$library\") \{"
+    lappend out {    technology ("cmos");}
+    lappend out {    delay_model : "table_lookup";}
+    lappend out {    bus_naming_style : "%s[%d]";}
+    lappend out {    time_unit : "1ns";}
+    lappend out {    voltage_unit : "1V";}
+    lappend out {    current_unit : "1nA";}
+    lappend out {    pulling_resistance_unit : "1kohm";}
+    lappend out {    leakage_power_unit : "1pW";}
+    lappend out {    capacitive_load_unit (1, "ff");}
+    lappend out {    default_cell_leakage_power : 0;}
+    lappend out {    default_fanout_load : 1;}
+    lappend out {    default_inout_pin_cap : 0;}
+    lappend out {    default_input_pin_cap : 0;}
+    lappend out {    default_output_pin_cap : 0;}
+    lappend out "    default_max_transition : [liberty::number [lindex [dict get $grid slews] end]];"
+    lappend out "    default_operating_conditions : \"[dict get $corner name]\";"
+    lappend out "    nom_process : 1;"
+    lappend out "    nom_temperature : [liberty::number [dict get $corner temp]];"
+    lappend out "    nom_voltage : [liberty::number $vdd];"
+    foreach edge {rise fall} {
+        lappend out "    input_threshold_pct_$edge : 50;"
+        lappend out "    output_threshold_pct_$edge : 50;"
+        lappend out "    slew_lower_threshold_pct_$edge : 20;"
+        lappend out "    slew_upper_threshold_pct_$edge : 80;"
+    }
+    lappend out {    slew_derate_from_library : 1;}
+    lappend out "    operating_conditions (\"[dict get $corner name]\") \{"
+    lappend out "        process : 1;"
+    lappend out "        temperature : [liberty::number [dict get $corner temp]];"
+    lappend out "        voltage : [liberty::number $vdd];"
+    lappend out "        tree_type : \"balanced_tree\";"
+    lappend out "    \}"
+    foreach {name level} [list VPWR $vdd VGND 0 VPB $vdd VNB 0] {
+        lappend out "    voltage_map (\"$name\", [liberty::number $level]);"
+    }
+    set placeholder1 [liberty::placeholder [llength [dict get $grid slews]]]
+    set placeholder2 [liberty::placeholder [llength [dict get $grid loads]]]
+    foreach {kind name variable1} [list lu_table_template delay_$size input_net_transition \
+                                       power_lut_template energy_$size input_transition_time] {
+        lappend out "    $kind (\"$name\") \{"
+        lappend out "        variable_1 : \"$variable1\";"
+        lappend out "        variable_2 : \"total_output_net_capacitance\";"
+        lappend out "        index_1($placeholder1);"
+        lappend out "        index_2($placeholder2);"
+        lappend out "    \}"
+    }
+
+    foreach cell $cells {
+        lappend out ""
+        lappend out [liberty::cell $cell $size [dict get $grid slews] [dict get $grid loads]]
+    }
+    lappend out "\}"
+
+    set channel [open $path w]
+    puts $channel [join $out \n]
+    close $channel
+}
+
+proc liberty::cell {cell size slews loads} {
+    set out {}
+    lappend out "    cell (\"[dict get $cell name]\") \{"
+    lappend out "        area : [liberty::number [dict get $cell area]];"
+    lappend out "        cell_footprint : \"[dict get $cell footprint]\";"
+    if {[dict get $cell physical]} {
+        lappend out "        dont_use : true;"
+    }
+    set leakage [dict get $cell leakage]
+    if {[llength $leakage] > 0} {
+        set total 0.0
+        foreach {when value} $leakage {
+            lappend out "        leakage_power () \{"
+            lappend out "            value : [liberty::number $value];"
+            lappend out "            when : \"$when\";"
+            lappend out "        \}"
+            set total [expr {$total + $value}]
+        }
+        lappend out "        cell_leakage_power : [liberty::number [expr {$total / ([llength $leakage] / 2)}]];"
+    }
+
+    set supplies [dict get $cell supplies]
+    foreach pin [lsort $supplies] {
+        set info [dict get $cells::supplies $pin]
+        lappend out "        pg_pin (\"$pin\") \{"
+        lappend out "            pg_type : \"[dict get $info pg_type]\";"
+        if {[dict exists $info bias] && [dict get $info bias] in $supplies} {
+            lappend out "            related_bias_pin : \"[dict get $info bias]\";"
+        }
+        if {[string match *well [dict get $info pg_type]]} {
+            lappend out "            physical_connection : \"device_layer\";"
+        }
+        lappend out "            voltage_name : \"$pin\";"
+        lappend out "        \}"
+    }
+
+    foreach {pin info} [dict get $cell inputs] {
+        set rise [dict get $info rise_capacitance]
+        set fall [dict get $info fall_capacitance]
+        lappend out "        pin (\"$pin\") \{"
+        lappend out "            direction : \"input\";"
+        lappend out "            capacitance : [liberty::number [expr {($rise + $fall) / 2.0}]];"
+        lappend out "            rise_capacitance : [liberty::number $rise];"
+        lappend out "            fall_capacitance : [liberty::number $fall];"
+        lappend out "            max_transition : [liberty::number [lindex $slews end]];"
+        lappend out "            related_power_pin : \"VPWR\";"
+        lappend out "            related_ground_pin : \"VGND\";"
+        lappend out "        \}"
+    }
+
+    foreach {pin info} [dict get $cell outputs] {
+        lappend out "        pin (\"$pin\") \{"
+        lappend out "            direction : \"output\";"
+        lappend out "            function : \"([dict get $info function])\";"
+        lappend out "            max_capacitance : [liberty::number [lindex $loads end]];"
+        lappend out "            power_down_function : \"(!VPWR + VGND)\";"
+        lappend out "            related_power_pin : \"VPWR\";"
+        lappend out "            related_ground_pin : \"VGND\";"
+        foreach arc [dict get $cell timing] {
+            if {[dict get $arc to] ne $pin} {
+                continue
+            }
+            lappend out "            timing () \{"
+            lappend out "                related_pin : \"[dict get $arc from]\";"
+            lappend out "                timing_sense : \"[dict get $arc sense]\";"
+            lappend out "                timing_type : \"combinational\";"
+            foreach name {cell_rise rise_transition cell_fall fall_transition} {
+                lappend out [liberty::table 16 $name delay_$size $slews $loads [dict get $arc $name]]
+            }
+            lappend out "            \}"
+            lappend out "            internal_power () \{"
+            lappend out "                related_pin : \"[dict get $arc from]\";"
+            foreach name {rise_power fall_power} {
+                lappend out [liberty::table 16 $name energy_$size $slews $loads [dict get $arc $name]]
+            }
+            lappend out "            \}"
+        }
+        lappend out "        \}"
+    }
+    lappend out "    \}"
+    return [join $out \n]
+}
+
+# reader: a group is {group KIND ARGS CHILDREN}, a simple attribute
+# {simple NAME VALUE}, a complex one {complex NAME ARGS}
+proc liberty::read {path} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all {\\\n} $text " " text
+    set tokens [regexp -all -inline {"(?:[^"\\]|\\.)*"|[^\s(){}:;,"]+|[(){}:;,]} $text]
+    set position 0
+    set items [liberty::statements $tokens position $path]
+    if {$position < [llength $tokens]} {
+        error "$path: unexpected '[lindex $tokens $position]'"
+    }
+    return $items
+}
+
+proc liberty::statements {tokens positionName path} {
+    upvar 1 $positionName position
+    set items {}
+    while {$position < [llength $tokens] && [lindex $tokens $position] ne "\}"} {
+        set name [lindex $tokens $position]
+        set next [lindex $tokens [expr {$position + 1}]]
+        if {$next eq ":"} {
+            set value [liberty::unquote [lindex $tokens [expr {$position + 2}]]]
+            if {[lindex $tokens [expr {$position + 3}]] ne ";"} {
+                error "$path: no ';' after attribute $name"
+            }
+            incr position 4
+            lappend items [list simple $name $value]
+        } elseif {$next eq "("} {
+            incr position 2
+            set arguments {}
+            while {[lindex $tokens $position] ne ")"} {
+                if {$position >= [llength $tokens]} {
+                    error "$path: unclosed '(' after $name"
+                }
+                set token [lindex $tokens $position]
+                if {$token ne ","} {
+                    lappend arguments [liberty::unquote $token]
+                }
+                incr position
+            }
+            incr position
+            if {[lindex $tokens $position] eq "\{"} {
+                incr position
+                set children [liberty::statements $tokens position $path]
+                if {[lindex $tokens $position] ne "\}"} {
+                    error "$path: unclosed group $name"
+                }
+                incr position
+                lappend items [list group $name $arguments $children]
+            } else {
+                if {[lindex $tokens $position] eq ";"} {
+                    incr position
+                }
+                lappend items [list complex $name $arguments]
+            }
+        } else {
+            error "$path: cannot parse at '$name $next'"
+        }
+    }
+    return $items
+}
+
+proc liberty::unquote {token} {
+    if {[string index $token 0] eq "\""} {
+        return [string range $token 1 end-1]
+    }
+    return $token
+}
+
+# child groups of a kind, optionally with a given first argument
+proc liberty::groups {items kind {argument *}} {
+    set list {}
+    foreach item $items {
+        if {[lindex $item 0] eq "group" && [lindex $item 1] eq $kind && [string match $argument [lindex $item 2 0]]} {
+            lappend list $item
+        }
+    }
+    return $list
+}
+
+proc liberty::attribute {items name} {
+    foreach item $items {
+        if {[lindex $item 0] eq "simple" && [lindex $item 1] eq $name} {
+            return [lindex $item 2]
+        }
+    }
+    error "no attribute $name"
+}
+
+# {index_1 index_2 rows} of a table group, with every count checked
+proc liberty::table_values {group} {
+    set parts [dict create]
+    foreach item [lindex $group 3] {
+        if {[lindex $item 0] eq "complex"} {
+            set numbers {}
+            foreach argument [lindex $item 2] {
+                lappend numbers [lmap value [split $argument ,] {liberty::number [string trim $value]}]
+            }
+            dict set parts [lindex $item 1] $numbers
+        }
+    }
+    foreach name {index_1 index_2 values} {
+        if {![dict exists $parts $name]} {
+            error "table [lindex $group 1]: no $name"
+        }
+    }
+    set index1 [lindex [dict get $parts index_1] 0]
+    set index2 [lindex [dict get $parts index_2] 0]
+    set rows [dict get $parts values]
+    if {[llength $rows] != [llength $index1]} {
+        error "table [lindex $group 1]: [llength $rows] rows for [llength $index1] index_1 values"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $index2]} {
+            error "table [lindex $group 1]: a row of [llength $row] values for [llength $index2] index_2 values"
+        }
+    }
+    return [list $index1 $index2 $rows]
+}

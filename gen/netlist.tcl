@@ -1,0 +1,106 @@
+# run as: tclsh gen/netlist.tcl [CELL ...]; writes build/cells/CELL.spice from recipes and leaf schematics
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root gen recipes.tcl]
+source [file join $root leaf sizes.tcl]
+
+# a leaf schematic as {ports devices}, widths filled in from sizes.tcl
+proc read_leaf {name} {
+    global root sizes
+    set file [file join $root leaf $name.spice]
+    set channel [open $file r]
+    set text [subst -nocommands -nobackslashes [read $channel]]
+    close $channel
+
+    set ports {}
+    set devices {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -nocase -- [lindex $words 0] {
+            .subckt {
+                if {[lindex $words 1] ne $name} {
+                    error "$file: subcircuit [lindex $words 1], expected $name"
+                }
+                set ports [lrange $words 2 end]
+                set inside 1
+            }
+            .ends {
+                set inside 0
+            }
+            X* {
+                if {!$inside} {
+                    error "$file: device outside the subcircuit: $line"
+                }
+                lappend devices $words
+            }
+            default {
+                error "$file: unexpected line: $line"
+            }
+        }
+    }
+    if {$inside} {
+        error "$file: no .ends"
+    }
+    return [list $ports $devices]
+}
+
+# device lines of one leaf instance; nets that are no leaf port get the instance prefix
+proc place_devices {prefix ports devices connections} {
+    set lines {}
+    foreach device $devices {
+        set terminals {}
+        set model_index [lsearch -glob [lrange $device 1 end] sky130_fd_pr__*]
+        if {$model_index < 0} {
+            error "no model in: $device"
+        }
+        foreach net [lrange $device 1 $model_index] {
+            if {[dict exists $connections $net]} {
+                lappend terminals [dict get $connections $net]
+            } elseif {$net in $ports} {
+                error "leaf port $net has no connection"
+            } else {
+                lappend terminals ${prefix}_$net
+            }
+        }
+        set rest [lrange $device [expr {$model_index + 1}] end]
+        lappend lines [join [list X${prefix}_[string range [lindex $device 0] 1 end] {*}$terminals {*}$rest]]
+    }
+    return $lines
+}
+
+proc cell_netlist {cell} {
+    global recipes
+    set recipe [dict get $recipes $cell]
+    set lines [list "* $cell, written by gen/netlist.tcl from gen/recipes.tcl and the leaf schematics"]
+    lappend lines ".subckt $cell [dict get $recipe ports]"
+    set index 0
+    foreach leaf [dict get $recipe leaves] {
+        lassign $leaf name site map
+        lassign [read_leaf $name] ports devices
+        set connections [dict create]
+        foreach port $ports {
+            dict set connections $port [expr {[dict exists $map $port] ? [dict get $map $port] : $port}]
+        }
+        lappend lines {*}[place_devices $name$index $ports $devices $connections]
+        incr index
+    }
+    lappend lines ".ends $cell"
+    return [join $lines \n]\n
+}
+
+set cells [expr {$argc > 0 ? $argv : [dict keys $recipes]}]
+file mkdir [file join $root build cells]
+foreach cell $cells {
+    if {![dict exists $recipes $cell]} {
+        puts stderr "netlist: no recipe for $cell"
+        exit 1
+    }
+    set channel [open [file join $root build cells $cell.spice] w]
+    puts -nonewline $channel [cell_netlist $cell]
+    close $channel
+}

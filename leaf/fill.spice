@@ -1,0 +1,3 @@
+* filler, no devices
+.subckt fill
+.ends

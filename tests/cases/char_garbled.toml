@@ -1,0 +1,5 @@
+[[corner]]
+name = "tt_027C_0v50"
+process = "tt"
+vdd 0.5
+temp = 27

@@ -1,0 +1,24 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect 0 1400 92 2000
+<< psubdiff >>
+rect 27 1234 65 1302
+<< psubdiffcont >>
+rect 29 1251 63 1285
+<< locali >>
+rect 0 -17 92 17
+rect 26 17 66 1298
+rect 29 330 63 459
+rect 0 459 92 493
+<< viali >>
+rect 29 -17 63 17
+rect 29 459 63 493
+<< metal1 >>
+rect 0 -48 92 48
+rect 0 428 92 524
+<< properties >>
+string FIXED_BBOX 0 0 92 2720
+<< end >>

@@ -1,0 +1,29 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect 0 236 92 514
+<< psubdiff >>
+rect 27 32 65 168
+<< nsubdiff >>
+rect 27 272 65 354
+<< psubdiffcont >>
+rect 29 49 63 83
+rect 29 117 63 151
+<< nsubdiffcont >>
+rect 29 296 63 330
+<< locali >>
+rect 0 -17 92 17
+rect 26 17 66 170
+rect 29 330 63 459
+rect 0 459 92 493
+<< viali >>
+rect 29 -17 63 17
+rect 29 459 63 493
+<< metal1 >>
+rect 0 -48 92 48
+rect 0 428 92 524
+<< properties >>
+string FIXED_BBOX 0 0 92 476
+<< end >>

@@ -1,0 +1,63 @@
+#!/usr/bin/env tclsh
+# unit tests of the project's own tcl; each tests/test_*.tcl calls check and fails
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set passed 0
+set failed 0
+set failures {}
+
+proc check {name script expected} {
+    global passed failed failures
+    if {[catch {uplevel 1 $script} result]} {
+        set result "error: $result"
+    }
+    if {$result eq $expected} {
+        incr passed
+    } else {
+        incr failed
+        lappend failures "$name: got {$result}, expected {$expected}"
+    }
+}
+
+# the script must raise an error whose message matches pattern
+proc fails {name script pattern} {
+    global passed failed failures
+    if {[catch {uplevel 1 $script} result]} {
+        if {[string match $pattern $result]} {
+            incr passed
+            return
+        }
+        set result "wrong error: $result"
+    } else {
+        set result "no error, returned {$result}"
+    }
+    incr failed
+    lappend failures "$name: $result"
+}
+
+# numeric comparison within a relative tolerance
+proc near {name script expected tolerance} {
+    global passed failed failures
+    if {[catch {uplevel 1 $script} result]} {
+        set result "error: $result"
+    } elseif {[string is double -strict $result] && abs($result - $expected) <= $tolerance * abs($expected)} {
+        incr passed
+        return
+    }
+    incr failed
+    lappend failures "$name: got {$result}, expected $expected within [expr {$tolerance * 100}] %"
+}
+
+set pattern [expr {$argc > 0 ? [lindex $argv 0] : "test_*.tcl"}]
+foreach file [lsort [glob -nocomplain -directory [file join $root tests] $pattern]] {
+    if {[catch {source $file} message]} {
+        incr failed
+        lappend failures "[file tail $file]: $message"
+    }
+}
+
+foreach line $failures {
+    puts "FAIL $line"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
