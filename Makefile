@@ -19,7 +19,7 @@ all: lib verilog
 views: build/views.stamp
 netlists: $(CELLS:%=build/cells/%.spice)
 extract: build/extracted.stamp
-lib: $(CORNERS:%=build/lib/zipdelaygen__%.lib)
+lib: build/lib.stamp
 verilog: $(CELLS:%=build/verilog/%.v)
 
 build/views.stamp: $(GEN) $(LEAVES)
@@ -36,11 +36,13 @@ build/extracted.stamp: build/views.stamp $(CELLS:%=cells/%.spice) $(CONFIG)
 	signoff extract $(CONFIG) $(CELLS)
 	@touch $@
 
-build/lib/zipdelaygen__%.lib: build/extracted.stamp $(CHAR) $(CONFIG) $(LIMITS)
+# one ngspice process for each cell and corner, JOBS at a time
+build/lib.stamp: build/extracted.stamp $(CHAR) $(CONFIG) $(LIMITS)
 	tclsh char/char.tcl --netlists build/extracted --config $(CONFIG) --limits $(LIMITS) \
-		--jobs $(JOBS) --out build/lib --lef build/lef --corner $* $(CELLS)
+		--jobs $(JOBS) --out build/lib --lef build/lef $(CELLS)
+	@touch $@
 
-build/verilog/%.v: $(CORNERS:%=build/lib/zipdelaygen__%.lib) char/specify.tcl
+build/verilog/%.v: build/lib.stamp char/specify.tcl
 	tclsh char/specify.tcl --lib build/lib/zipdelaygen__ss_n40C_0v50.lib --out build/verilog $*
 
 # the committed views; CI never runs this, so rebuilt compares against them

@@ -35,12 +35,16 @@ foreach port [string tolower $ports] {
 }
 
 # well ties
-# A tap extracts to wiring alone, so an open tie changes no current; its
-# resistance is taken from the layout, before the simulation.
+# A tap extracts to wiring alone, so an open tie changes no current. Its
+# resistance is taken from the layout first, and a bad tie withholds the
+# leakage figure, so that the leakage row fails rather than passes.
 if {[string match *_tap_* $cell]} {
-    set faults [tie::report [file join [pwd] build mag $cell.mag]]
+    if {[catch {tie::report [file join [pwd] build mag $cell.mag]} faults]} {
+        bench::fail $faults
+    }
     if {[llength $faults] > 0} {
-        bench::fail [join $faults "; "]
+        puts stderr "leak: [join $faults {; }]; no leakage figure"
+        exit 0
     }
 }
 

@@ -4,6 +4,9 @@
 namespace eval tie {
     variable limit_ohm 1000.0
 
+    # an open tie reads the floor that gmin = 1e-18 S sets in every simulation
+    variable open_ohm 1e18
+
     # name, label, diffusion and contact types, tech contact, rail edge, well
     variable ties {
         {vgnd {substrate tie (VGND)} {psubdiff psubdiffcont} psubdiffcont psc bottom outside}
@@ -313,6 +316,7 @@ proc tie::components {rects} {
 # resistance of one tie from its tap diffusion to its metal1 rail
 proc tie::measure {layout resistances name} {
     variable ties
+    variable open_ohm
     set row [lsearch -inline -index 0 $ties $name]
     if {$row eq ""} {
         error "no tie named $name"
@@ -343,7 +347,7 @@ proc tie::measure {layout resistances name} {
 
     set contacts [rects $layout $contact_type]
     if {[llength $contacts] == 0} {
-        error "$label: no contact"
+        return [dict create ohm $open_ohm contacts 0 squares 0 mcons 0 open "no contact"]
     }
 
     set band [rail $layout $side]
@@ -387,7 +391,8 @@ proc tie::measure {layout resistances name} {
     }
     set strap [lsort -unique $strap]
     if {[llength $reached] == 0} {
-        error "$label: li from the contact never reaches an mcon on the rail"
+        return [dict create ohm $open_ohm contacts 0 squares 0 mcons 0 \
+            open "li from the contact never reaches an mcon on the rail"]
     }
 
     # contact term
@@ -437,36 +442,32 @@ proc tie::measure {layout resistances name} {
     set ohm [expr {[dict get $resistances $tech_contact] / $count
         + $squares * [dict get $resistances li]
         + [dict get $resistances mcon] / $mcon_count}]
-    return [dict create ohm $ohm contacts $count squares $squares mcons $mcon_count]
+    return [dict create ohm $ohm contacts $count squares $squares mcons $mcon_count open ""]
 }
 
 proc tie::check {label ohm} {
     variable limit_ohm
     if {$ohm > $limit_ohm} {
-        error [format "%s: %.1f ohm, over the %.0f ohm limit" $label $ohm $limit_ohm]
+        error [format "%s: %.6g ohm, over the %.0f ohm limit" $label $ohm $limit_ohm]
     }
     return $ohm
 }
 
-# print both ties; returns the list of faults, empty when both hold
+# print both ties and return the faults, empty when both hold; a layout
+# that can't be read or measured raises an error instead
 proc tie::report {path {channel stdout}} {
     variable ties
+    set resistances [resistances [technology]]
+    set layout [read_layout $path]
     set faults {}
-    if {[catch {
-        set resistances [resistances [technology]]
-        set layout [read_layout $path]
-    } message]} {
-        return [list $message]
-    }
     foreach row $ties {
         lassign $row name label
-        if {[catch {measure $layout $resistances $name} result]} {
-            lappend faults $result
-            continue
-        }
+        set result [measure $layout $resistances $name]
         set ohm [dict get $result ohm]
-        puts $channel [format "tie_%s_ohm = %.2f" $name $ohm]
-        if {[catch {check $label $ohm} message]} {
+        puts $channel [format "tie_%s_ohm = %.6g" $name $ohm]
+        if {[dict get $result open] ne ""} {
+            lappend faults "$label: open, [dict get $result open]"
+        } elseif {[catch {check $label $ohm} message]} {
             lappend faults $message
         }
     }
@@ -475,7 +476,10 @@ proc tie::report {path {channel stdout}} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set layout [expr {$::argc > 0 ? [lindex $::argv 0] : [file join build mag zdg_tap_1.mag]}]
-    set faults [tie::report $layout]
+    if {[catch {tie::report $layout} faults]} {
+        puts stderr "tie: $faults"
+        exit 1
+    }
     foreach message $faults {
         puts stderr "tie: $message"
     }

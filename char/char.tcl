@@ -27,8 +27,8 @@ set char::grids {
 set char::steps 2000
 
 proc char::usage {} {
-    puts stderr "usage: tclsh char/char.tcl --netlists DIR --config TOML --limits TOML\
-        \[--jobs N\] \[--out DIR\] \[--work DIR\] \[--lef DIR\] \[--width CELL=UM\]... CELL..."
+    puts stderr "usage: tclsh char/char.tcl --netlists DIR|PATTERN --config TOML --limits TOML\
+        \[--jobs N\] \[--out DIR\] \[--work DIR\] \[--lef DIR\] \[--corner NAME\]... \[--width CELL=UM\]... CELL..."
     exit 2
 }
 
@@ -65,17 +65,25 @@ proc char::deck {name cell corner header netlist folder} {
     set in [string tolower $input]
     set out [string tolower $output]
 
+    # every supply port has a source of its own, so that the power of each is known
     set nodes {}
+    set sources {}
+    set powered {}
     foreach port [cells::netlist_ports $netlist $name] {
         if {$port ni [dict get $cell ports]} {
             error "$netlist: port $port of $name is not in its cell description"
         }
+        set node [string tolower $port]
+        lappend nodes $node
         if {[dict exists $cells::supplies $port]} {
-            lappend nodes [expr {[dict get $cells::supplies $port level] eq "vdd" ? "vpwr" : "0"}]
-        } else {
-            lappend nodes [string tolower $port]
+            set high [expr {[dict get $cells::supplies $port level] eq "vdd"}]
+            lappend sources "v$node $node 0 [expr {$high ? $vdd : 0}]"
+            if {$high} {
+                lappend powered "i(v$node)"
+            }
         }
     }
+    set supply_current [join $powered " + "]
     if {[llength $nodes] != [llength [dict get $cell ports]]} {
         error "$netlist: $name has ports [cells::netlist_ports $netlist $name], expected [dict get $cell ports]"
     }
@@ -83,7 +91,7 @@ proc char::deck {name cell corner header netlist folder} {
     set lines [list "$name at [dict get $corner name], written by char/char.tcl"]
     lappend lines [string trimright $header]
     lappend lines ".include [file normalize $netlist]"
-    lappend lines "vpwr vpwr 0 $vdd"
+    lappend lines {*}$sources
     lappend lines "xdut $nodes $name"
     lappend lines "va $in 0 dc 0 pwl(0 0 1e-9 0)"
     lappend lines "cl $out 0 1e-15"
@@ -115,9 +123,10 @@ proc char::deck {name cell corner header netlist folder} {
                 lappend lines "alter @va\[pwl\] = \[ 0 $from [char::value $ramp] $from\
                     [char::value [expr {2 * $ramp}]] $to [char::value $window] $to \]"
                 lappend lines "tran [char::value $step] [char::value $window] 0 [char::value $step]"
+                lappend lines "let supply_current = $supply_current"
                 lappend lines "meas tran delay_${edge}_$point trig v($in) val=$half $inedge=1 targ v($out) val=$half $edge=1"
                 lappend lines "meas tran slew_${edge}_$point trig v($out) val=$start $edge=1 targ v($out) val=$stop $edge=1"
-                lappend lines "meas tran charge_${edge}_$point integ i(vpwr) from=0 to=[char::value $window]"
+                lappend lines "meas tran charge_${edge}_$point integ supply_current from=0 to=[char::value $window]"
                 lappend lines "meas tran final_${edge}_$point find v($out) at=[char::value [expr {$window - $step}]]"
                 lappend names delay_${edge}_$point slew_${edge}_$point charge_${edge}_$point final_${edge}_$point
                 if {[list $i $j] eq $middle} {
@@ -128,10 +137,12 @@ proc char::deck {name cell corner header netlist folder} {
         }
     }
 
+    # leakage is the power of every source, the input's gate leakage included
     foreach level {0 1} {
-        lappend lines "alter @va\[dc\] = [expr {$level * $vdd}]"
+        set vin [expr {$level * $vdd}]
+        lappend lines "alter @va\[dc\] = $vin"
         lappend lines "op"
-        lappend lines "let leakage_$level = i(vpwr)"
+        lappend lines "let leakage_$level = ($supply_current) * $vdd + i(va) * $vin"
         lappend lines "print leakage_$level"
         lappend names leakage_$level
     }
@@ -163,7 +174,7 @@ proc char::figures {name cell corner job} {
 
     set leakage [dict create]
     foreach level {0 1} {
-        set power [expr {-[dict get $values leakage_$level] * $vdd * 1e12}]
+        set power [expr {-[dict get $values leakage_$level] * 1e12}]
         if {$power <= 0} {
             error "leakage of $name with $input = $level is $power pW in deck $deck"
         }
@@ -250,26 +261,33 @@ proc char::area {name lef widths} {
 proc char::main {arguments} {
     set options [dict create --jobs 2 --out build/lib --work build/char --lef build/lef]
     set widths [dict create]
+    set chosen {}
     set names {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
-        switch -glob -- $word {
+        if {![string match --* $word]} {
+            lappend names $word
+            continue
+        }
+        if {[llength $arguments] == 0} {
+            char::usage
+        }
+        set arguments [lassign $arguments value]
+        switch -- $word {
             --width {
-                set arguments [lassign $arguments value]
                 if {![regexp {^([^=]+)=([0-9.]+)$} $value -> cell width]} {
                     char::usage
                 }
                 dict set widths $cell $width
             }
-            --* {
-                if {[llength $arguments] == 0} {
-                    char::usage
-                }
-                set arguments [lassign $arguments value]
+            --corner {
+                lappend chosen $value
+            }
+            --netlists - --config - --limits - --jobs - --out - --work - --lef {
                 dict set options $word $value
             }
             default {
-                lappend names $word
+                char::usage
             }
         }
     }
@@ -296,7 +314,17 @@ proc char::main {arguments} {
     if {![regexp -nocase {\mgmin\s*=} $spice]} {
         error "the \[spice\] options of [dict get $options --config] set no gmin"
     }
-    set corners [toml::get [toml::read [dict get $options --limits]] corner]
+    set corners {}
+    foreach corner [toml::get [toml::read [dict get $options --limits]] corner] {
+        if {[llength $chosen] == 0 || [dict get $corner name] in $chosen} {
+            lappend corners $corner
+        }
+    }
+    foreach name $chosen {
+        if {$name ni [lmap corner $corners {dict get $corner name}]} {
+            error "no corner $name in [dict get $options --limits]"
+        }
+    }
 
     set jobs [dict create]
     set decks {}

@@ -112,16 +112,24 @@ proc specify::module {name cell libraries source} {
 proc specify::main {arguments} {
     set out build/verilog
     set paths {}
+    set names {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
-        if {$word eq "--out"} {
-            set arguments [lassign $arguments out]
-        } else {
-            lappend paths $word
+        switch -- $word {
+            --out {
+                set arguments [lassign $arguments out]
+            }
+            --lib {
+                set arguments [lassign $arguments path]
+                lappend paths $path
+            }
+            default {
+                lappend names $word
+            }
         }
     }
     if {[llength $paths] == 0} {
-        puts stderr "usage: tclsh char/specify.tcl \[--out DIR\] LIBERTY..."
+        puts stderr "usage: tclsh char/specify.tcl --lib LIBERTY... \[--out DIR\] \[CELL...\]"
         exit 2
     }
     if {"build" ni [file split [file normalize $out]]} {
@@ -129,8 +137,10 @@ proc specify::main {arguments} {
     }
 
     set libraries [lmap path $paths {liberty::read $path}]
-    set top [lindex [liberty::groups [lindex $libraries 0] library] 0]
-    set names [lmap cell [liberty::groups [lindex $top 3] cell] {lindex $cell 2 0}]
+    if {[llength $names] == 0} {
+        set top [lindex [liberty::groups [lindex $libraries 0] library] 0]
+        set names [lmap cell [liberty::groups [lindex $top 3] cell] {lindex $cell 2 0}]
+    }
     set source "written by char/specify.tcl from [join [lmap path $paths {file tail $path}] { and }]"
 
     file mkdir $out

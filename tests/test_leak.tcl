@@ -95,12 +95,13 @@ near "fill with its well on VPB" {
     leak_pa [leak_run zdg_fill_1 [string map {vpb_ VPB} $fill] $fixture]
 } [expr {0.5 / 1e15 * 1e12}] 1e-4
 
-# an open tie stops the tap bench before the simulation
+# an open tie prints its floor and withholds the leakage, before the simulation
 file copy -force [file join $root tests cases tie_no_contact.mag] $layout
 set result [leak_run zdg_tap_1 $tap "" [file join $scratch project]]
-check "open tie exits 1" {lindex $result 0} 1
+check "open tie, bench itself runs" {lindex $result 0} 0
+check "open tie, floor printed" {regexp -line {^tie_vgnd_ohm = 1e\+18$} [lindex $result 1]} 1
 check "open tie, no leakage figure" {regexp -line {^leak_pa} [lindex $result 1]} 0
-check "open tie named" {regexp {substrate tie \(VGND\): no contact} [lindex $result 1]} 1
+check "open tie named" {regexp {substrate tie \(VGND\): open, no contact} [lindex $result 1]} 1
 check "open tie, no simulation" {file exists [file join $scratch run leak.spice]} 0
 
 file delete $layout

@@ -35,9 +35,10 @@ near "just over the limit" {tie_ohm tie_over_limit.mag vgnd} [expr {585.0 + 12.8
 fails "over the limit fails" {tie::check tie [tie_ohm tie_over_limit.mag vgnd]} "*over the 1000 ohm limit"
 near "just under the limit" {tie::check tie [tie_ohm tie_under_limit.mag vgnd]} [expr {585.0 + 12.8 * 6.335 / 0.2 + 9.3}] 1e-9
 
-# missing ties
-fails "no contact" {tie_ohm tie_no_contact.mag vgnd} "substrate tie (VGND): no contact"
-fails "li short of the rail" {tie_ohm tie_short_strap.mag vgnd} "substrate tie (VGND): li from the contact never reaches*"
+# open ties read the gmin floor, and fail the limit
+check "no contact" {tie_ohm tie_no_contact.mag vgnd} 1e18
+check "li short of the rail" {tie_ohm tie_short_strap.mag vgnd} 1e18
+fails "open tie over the limit" {tie::check tie [tie_ohm tie_no_contact.mag vgnd]} "*over the 1000 ohm limit"
 fails "no diffusion" {tie_ohm tie_no_diffusion.mag vgnd} "substrate tie (VGND): no tap diffusion"
 fails "n+ tap out of the well" {tie_ohm tie_no_well.mag vpwr} "well tie (VPWR): tap diffusion * outside the nwell"
 near "other tie still measured" {tie_ohm tie_no_contact.mag vpwr} [expr {185.0 + 12.8 * (2.38 - 1.565) / 0.17 + 9.3}] 1e-9
@@ -59,10 +60,7 @@ proc tie_report {name} {
     return [list [split [string trim $printed] \n] $faults]
 }
 
-check "report of a good cell" {tie_report tie_good.mag} {{{tie_vgnd_ohm = 658.30} {tie_vpwr_ohm = 255.66}} {}}
-check "report without a contact" {tie_report tie_no_contact.mag} {{{tie_vpwr_ohm = 255.66}} {{substrate tie (VGND): no contact}}}
-check "report over the limit" {lindex [tie_report tie_over_limit.mag] 1} {{substrate tie (VGND): 1000.1 ohm, over the 1000 ohm limit} {well tie (VPWR): no tap diffusion}}
-fails "report of a missing layout" {
-    set faults [lindex [tie_report tie_missing.mag] 1]
-    error [join $faults]
-} "no layout *tie_missing.mag"
+check "report of a good cell" {tie_report tie_good.mag} {{{tie_vgnd_ohm = 658.3} {tie_vpwr_ohm = 255.665}} {}}
+check "report without a contact" {tie_report tie_no_contact.mag} {{{tie_vgnd_ohm = 1e+18} {tie_vpwr_ohm = 255.665}} {{substrate tie (VGND): open, no contact}}}
+fails "report of a cell without a well tap" {tie_report tie_over_limit.mag} "well tie (VPWR): no tap diffusion"
+fails "report of a missing layout" {tie_report tie_missing.mag} "no layout *tie_missing.mag"
