@@ -1,0 +1,161 @@
+zipdelaygen cell library
+========================
+
+zipdelaygen is a SKY130 standard-cell library for a supply of 0.5 V. Its cells sit in rows 2.38 um high on a site of its own, unitzdg, and every logic device is a ``sky130_fd_pr__nfet_01v8_lvt`` or ``sky130_fd_pr__pfet_01v8`` of length 0.225 um, 1.5 times the minimum. Leaf tiles are drawn by hand in Magic. The generator in gen/ places them from a recipe, draws the rails, wells and implant bands around them from tech/template.tcl, and writes the layout, LEF and a layout netlist. The schematics are written by gen/netlist.tcl from the recipes and the hand-written leaf schematics, never from layout. Liberty comes from the project's own ngspice runs on the netlist that ``signoff extract`` writes.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - function
+     - ports
+     - width
+     - area
+   * - zdg_inv_1
+     - Y = !A
+     - A, Y, VPWR, VGND, VPB, VNB
+     - 5 sites, 2.30 um
+     - 5.474 um²
+   * - zdg_tap_1
+     - well ties
+     - VPWR, VGND
+     - 1 site, 0.46 um
+     - 1.095 um²
+   * - zdg_fill_1
+     - filler
+     - VPWR, VGND, VPB, VNB
+     - 1 site, 0.46 um
+     - 1.095 um²
+
+Cells have no well taps of their own. zdg_tap_1 ties the nwell to VPWR and the substrate to VGND, and must lie within 15 um of every cell. Any gap in a row must be filled with zdg_fill_1, because two nwell bands closer than 1.27 um break nwell.2a.
+
+zdg_inv_1 takes 1.46 times the area of sky130_fd_sc_hd__inv_1 (3.754 um², 1.38 by 2.72 um) in spite of the lower row. The balance at 0.5 V needs three pMOS fingers, because the pfet_01v8 model at this length carries no more current in one wider finger.
+
+Row template
+------------
+
+Every row dimension is set once in tech/template.tcl. Leaves hold devices and their wiring only, and a unit check (gen/bands.tcl) fails where a leaf's diffusion or contact leaves its band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - row height
+     - 2.38 um, seven tracks of 0.34 um
+   * - site
+     - unitzdg, 0.46 by 2.38 um, SYMMETRY Y, CLASS CORE
+   * - rails
+     - met1 0.48 um wide, centred on the row edges (VGND at y = 0, VPWR at y = 2.38), li1 0.17 um under them, one mcon a site
+   * - pins
+     - li1, on the grid x = 0.23 + 0.46 i, y = 0.17 + 0.34 j
+   * - lower device band
+     - y = 0.315 to 0.765 um (n-diffusion of logic, p+ substrate tap)
+   * - gate contacts
+     - y = 0.955 to 1.125 um
+   * - upper device band
+     - y = 1.36 to 1.91 um (p-diffusion, n+ well tap)
+   * - nwell
+     - y = 1.18 um to 0.19 um past the top edge, and 0.19 um past each side
+   * - NSDM, PSDM
+     - full-width mask hints, 0.19 um from both row edges, split at y = 1.235 um (logic and fill) or 0.855 um (tap, p+ below)
+   * - LVTN
+     - full-width mask hint from y = 0 to 0.95 um in every cell
+
+The select implants keep 0.19 um from the row edges, so that implant bands of flipped rows sit 0.38 um apart whatever cells meet at a corner. LVTN reaches the row edge in every cell, so it merges along and across rows (design review R16).
+
+Leaves
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - leaf
+     - devices
+     - note
+   * - inv
+     - nMOS 0.45 um; pMOS 3 fingers of 0.515 um
+     - balanced inverter, one poly contact for A between the bands
+   * - tap
+     - none
+     - p+ tap with one contact to VGND, n+ tap with one contact to VPWR
+   * - fill
+     - none
+     - rails, wells and implants come from the generator
+
+The pMOS finger width comes from the balance sweep of leaf/balance.tcl, which follows the balancing testbench of the thesis (sections 4.2.1 and 6.1). With the nMOS at 0.45 um and three pMOS fingers, the finger width is stepped from 0.42 to 0.55 um in 5 nm steps at tt, 27 °C and 0.5 V, and the width whose switching threshold lies nearest VDD/2 is written to leaf/sizes.tcl with the run that made it. The sweep picked 0.515 um (0.249994 V). Over the whole range the threshold moves only from 0.24837 V to 0.25021 V, so the ±5 % row is met with margin.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+     - Liberty
+   * - tt_027C_0v50
+     - tt
+     - 0.50 V
+     - 27 °C
+     - lib/zipdelaygen__tt_027C_0v50.lib
+   * - ss_n40C_0v50
+     - ss, high R and C
+     - 0.50 V
+     - −40 °C
+     - lib/zipdelaygen__ss_n40C_0v50.lib
+
+Characterisation
+----------------
+
+char/char.tcl runs one ngspice process for each cell and corner, with the models and gmin (1e-18 S) that the sign-off uses. Inputs are straight ramps, slews are measured from 20 to 80 % and delays at 50 %. Each table is 7 by 7: input slews of 2 to 1500 ns at tt and 100 ns to 150 us at ss, loads of 0.5 to 32 fF at both. Leakage is the power of every source in each input state. Internal energy is the supply energy less leakage, and less the load's CV² on a rising output, so the falling-output energy of zdg_inv_1 is negative (gate coupling returns charge to VPWR) while the sum of both edges is positive. The Verilog models in verilog/ take their specify delays from entry (1,1) of the slow corner's tables (char/specify.tcl).
+
+Results
+-------
+
+The figures below come from the build and sign-off run of commit d4945c1 on 2026-12-19 (``make test``), read from lib/ and the sign-off report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_027C_0v50
+     - ss_n40C_0v50
+   * - switching threshold of zdg_inv_1 (vm_inv_1, limit ±5 %)
+     - −0.003 %
+     - not gated
+   * - A to Y rise delay, 55 ns (tt) or 3.5 us (ss) input slew, 4 fF
+     - 199.9 ns
+     - 20.7 us
+   * - A to Y fall delay, same point
+     - 53.2 ns
+     - 2.98 us
+   * - Y rise and fall slew, same point
+     - 194.4 ns, 17.6 ns
+     - 22.2 us, 0.56 us
+   * - capacitance of A
+     - 2.82 fF
+     - 2.69 fF
+   * - leakage, A low and A high
+     - 0.083 pW, 0.199 pW
+     - 4.7e-5 pW, 2.4e-5 pW
+   * - leak_tap_1, leak_fill_1 (limit 1 pA)
+     - 0 pA, 0 pA
+     - 0 pA, 0 pA
+   * - tie resistance of zdg_tap_1, VGND and VPWR (limit 1000 ohm)
+     - 633.45 ohm, 255.66 ohm
+     - same, from the layout
+
+Rise is slower than fall at both corners. The balance at VDD/2 equalises the currents at half swing only, and with the full 0.5 V on the gate the pMOS carries a tenth of the nMOS current (design review R10).
+
+The tie resistance is read from the layout by benches/tie.tcl, because the extracted tap has no node for its wells. It adds the contact, the li1 strap and the mcon with the kit's typical values from the Magic technology file. A tie with no contact or no path to its rail reads 1e18 ohm, the floor that gmin sets in every simulation here, and the tap bench then gives no leakage figure, so leak_tap_1 fails as well as the tie rows.
+
+Using the library
+-----------------
+
+Rows use the unitzdg site (lef/unitzdg.lef) and may be flipped, so that neighbouring rows share rails. Every cell has VPWR and VGND rails in met1 across its whole width; the logic cells and zdg_fill_1 also have VPB on nwell and VNB on pwell, which zdg_tap_1 ties to the rails. Place a zdg_tap_1 so that no cell lies more than 15 um from one, and fill every gap with zdg_fill_1. Signal pins are on li1. A routed block that shows the flow is the subject of a later issue.
