@@ -2,11 +2,11 @@
 # usage: tclsh leaf/balance.tcl
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root char threshold.tcl]
+source [file join $root benches bench.tcl]
+set bench::name balance
 
 proc fail {message} {
-    puts stderr "balance: $message"
-    exit 1
+    bench::fail $message
 }
 
 if {$argc > 0} {
@@ -73,20 +73,11 @@ puts $channel ".end"
 close $channel
 
 # run
-set ::env(OMP_NUM_THREADS) 1
 set started [clock milliseconds]
-set status [catch {exec ngspice -b $deck > $log 2>@1} message]
-set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-set channel [open $log r]
-set text [read $channel]
-close $channel
-
-# ngspice -b exits 0 after many failures inside a control block, so the log
-# is searched as well
-set errors [regexp -all -inline -line {^.*(?:[Ee]rror|aborted|singular|Timestep too small).*$} $text]
-if {$status != 0 || [llength $errors] > 0} {
-    fail "ngspice failed on $deck (log $log): [join [lrange [concat $errors [list $message]] 0 4] {; }]"
+if {[catch {bench::ngspice $deck $log} message]} {
+    fail $message
 }
+set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # thresholds
 set points [expr {int(round($vdd / $input_step)) + 1}]
