@@ -1,5 +1,3 @@
-# zipdelaygen: views, netlists, Liberty and sign-off of the cell library
-
 CELLS := zdg_inv_1 zdg_tap_1 zdg_fill_1
 CORNERS := tt_027C_0v50 ss_n40C_0v50
 JOBS ?= 2

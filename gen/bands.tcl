@@ -1,5 +1,3 @@
-# leaf band check: every diffusion and contact box of a leaf lies inside its template band
-
 source [file join [file dirname [file normalize [info script]]] .. tech template.tcl]
 
 namespace eval bands {

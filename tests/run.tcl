@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# unit tests of the project's own tcl; each tests/test_*.tcl calls check and fails
+
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set passed 0
