@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 set passed 0
 set failed 0
