@@ -64,3 +64,11 @@ check "report of a good cell" {tie_report tie_good.mag} {{{tie_vgnd_ohm = 658.3}
 check "report without a contact" {tie_report tie_no_contact.mag} {{{tie_vgnd_ohm = 1e+18} {tie_vpwr_ohm = 255.665}} {{substrate tie (VGND): open, no contact}}}
 fails "report of a cell without a well tap" {tie_report tie_over_limit.mag} "well tie (VPWR): no tap diffusion"
 fails "report of a missing layout" {tie_report tie_missing.mag} "no layout *tie_missing.mag"
+
+# report of a tie over the limit, with the limit set just under the good cell's 658.3 ohm
+set saved_limit $tie::limit_ohm
+set tie::limit_ohm 658.2
+check "report over the limit" {lindex [tie_report tie_good.mag] 1} {{substrate tie (VGND): 658.3 ohm, over the 658 ohm limit}}
+set tie::limit_ohm 658.4
+check "report just under the limit" {lindex [tie_report tie_good.mag] 1} {}
+set tie::limit_ohm $saved_limit
