@@ -4,7 +4,6 @@ JOBS ?= 2
 CONFIG := signoff/zipdelaygen.toml
 LIMITS := signoff/zipdelaygen.limits.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-export OMP_NUM_THREADS := 1
 
 LEAVES := $(wildcard leaf/*.mag leaf/*.spice) leaf/sizes.tcl
 GEN := tech/template.tcl gen/recipes.tcl gen/build.tcl
@@ -53,6 +52,7 @@ update: all netlists
 
 unit:
 	tclsh tests/run.tcl
+	tclsh gen/bands.tcl leaf/*.mag
 
 signoff: all netlists
 	signoff run $(CONFIG)

@@ -1,11 +1,22 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/tie.tcl ?LAYOUT.mag?
+# usage: SIGNOFF_RES=typ SIGNOFF_CAP=typ tclsh benches/tie.tcl ?LAYOUT.mag?
+
+source [file join [file dirname [file normalize [info script]]] .. gen mag.tcl]
 
 namespace eval tie {
     variable limit_ohm 1000.0
 
-    # an open tie reads the floor that gmin = 1e-18 S sets in every simulation
+    # sentinel for an open tie
     variable open_ohm 1e18
+
+    # extract variant of each res and cap pair; () is the typical one
+    variable variants {
+        {typ typ} {}
+        {high high} hrhc
+        {high low} hrlc
+        {low high} lrhc
+        {low low} lrlc
+    }
 
     # name, label, diffusion and contact types, tech contact, rail edge, well
     variable ties {
@@ -28,8 +39,18 @@ proc tie::technology {} {
     return [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
 }
 
-# sheet and contact resistances of the typical extract variant, in ohms
-proc tie::resistances {path} {
+proc tie::variant {res cap} {
+    variable variants
+    set pair [list $res $cap]
+    if {![dict exists $variants $pair]} {
+        error "no extract variant for res '$res' and cap '$cap'"
+    }
+    return [dict get $variants $pair]
+}
+
+# sheet and contact resistances of the corner's extract variant, in ohms
+proc tie::resistances {path res cap} {
+    set variant [variant $res $cap]
     if {[catch {open $path r} channel]} {
         error "cannot read tech file $path"
     }
@@ -38,7 +59,7 @@ proc tie::resistances {path} {
 
     set found [dict create]
     set section ""
-    set typical 1
+    set selected 1
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "#"} {
@@ -46,19 +67,23 @@ proc tie::resistances {path} {
         }
         if {[llength $words] == 1 && [string index $line 0] ne " " && [string index $line 0] ne "\t"} {
             set section [lindex $words 0]
-            set typical 1
+            set selected 1
             continue
         }
         if {$section ne "extract"} {
             continue
         }
         set keyword [lindex $words 0]
-        if {$keyword eq "variants"} {
-            set list [join [lrange $words 1 end]]
-            set typical [expr {$list eq "*" || [string first "()" $list] >= 0}]
+        if {$keyword eq "style"} {
+            set selected 1
             continue
         }
-        if {!$typical || [llength $words] < 3 || ![string is double -strict [lindex $words 2]]} {
+        if {$keyword eq "variants"} {
+            set names [split [join [lrange $words 1 end] ""] ,]
+            set selected [expr {"*" in $names || "($variant)" in $names}]
+            continue
+        }
+        if {!$selected || [llength $words] < 3 || ![string is double -strict [lindex $words 2]]} {
             continue
         }
         set milliohm [lindex $words 2]
@@ -75,85 +100,24 @@ proc tie::resistances {path} {
 
     foreach key {psc nsc mcon li} {
         if {![dict exists $found $key]} {
-            error "no typical resistance for $key in the extract section of $path"
+            error "no resistance for $key in extract variant ($variant) of $path"
         }
     }
     return $found
 }
 
-# rects by type, the cell box and the length of one unit in um
+# the flat layout with its cell box, which the rails are measured against
 proc tie::read_layout {path} {
-    if {![file isfile $path]} {
-        error "no layout $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set rects [dict create]
-    set layer ""
-    set bbox {}
-    set scale {1 1}
-    set ended 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        switch -- [lindex $words 0] {
-            magscale {
-                set scale [lrange $words 1 2]
-                if {[llength $words] != 3 || ![string is integer -strict [lindex $scale 0]]
-                        || ![string is integer -strict [lindex $scale 1]] || [lindex $scale 0] <= 0
-                        || [lindex $scale 1] <= 0} {
-                    error "$path:$number: bad magscale line"
-                }
-            }
-            << {
-                set layer [lindex $words 1]
-                if {$layer eq "end"} {
-                    set ended 1
-                }
-            }
-            rect {
-                set corners [lrange $words 1 end]
-                if {[llength $corners] != 4} {
-                    error "$path:$number: bad rect line: $line"
-                }
-                foreach value $corners {
-                    if {![string is integer -strict $value]} {
-                        error "$path:$number: bad rect line: $line"
-                    }
-                }
-                lassign $corners x1 y1 x2 y2
-                if {$x1 >= $x2 || $y1 >= $y2} {
-                    error "$path:$number: empty rect: $line"
-                }
-                dict lappend rects $layer $corners
-            }
-            use {
-                error "$path:$number: layout is not flat"
-            }
-            string {
-                if {[lindex $words 1] eq "FIXED_BBOX"} {
-                    set bbox [lrange $words 2 5]
-                }
-            }
-        }
-    }
-
-    if {!$ended} {
-        error "$path: no end marker, file cut short"
-    }
-    if {[llength $bbox] != 4} {
+    set layout [mag::read $path]
+    if {![dict exists $layout properties FIXED_BBOX]} {
         error "$path: no FIXED_BBOX property"
     }
-    foreach value $bbox {
-        if {![string is integer -strict $value]} {
-            error "$path: bad FIXED_BBOX $bbox"
-        }
+    set bbox [dict get $layout properties FIXED_BBOX]
+    if {[catch {mag::rect $bbox} corners]} {
+        error "$path: bad FIXED_BBOX '$bbox', $corners"
     }
-    set unit [expr {0.01 * [lindex $scale 0] / double([lindex $scale 1])}]
-    return [dict create rects $rects bbox $bbox unit $unit path $path]
+    dict set layout bbox $corners
+    return $layout
 }
 
 proc tie::rects {layout types} {
@@ -455,9 +419,9 @@ proc tie::check {label ohm} {
 
 # print both ties and return the faults, empty when both hold; a layout
 # that can't be read or measured raises an error instead
-proc tie::report {path {channel stdout}} {
+proc tie::report {path res cap {channel stdout}} {
     variable ties
-    set resistances [resistances [technology]]
+    set resistances [resistances [technology] $res $cap]
     set layout [read_layout $path]
     set faults {}
     foreach row $ties {
@@ -476,7 +440,14 @@ proc tie::report {path {channel stdout}} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set layout [expr {$::argc > 0 ? [lindex $::argv 0] : [file join build mag zdg_tap_1.mag]}]
-    if {[catch {tie::report $layout} faults]} {
+    if {[catch {
+        foreach name {SIGNOFF_RES SIGNOFF_CAP} {
+            if {![info exists ::env($name)]} {
+                error "$name is not set"
+            }
+        }
+        tie::report $layout $::env(SIGNOFF_RES) $::env(SIGNOFF_CAP)
+    } faults]} {
         puts stderr "tie: $faults"
         exit 1
     }

@@ -1,47 +1,29 @@
 source [file join [file dirname [file normalize [info script]]] .. tech template.tcl]
+source [file join [file dirname [file normalize [info script]]] mag.tcl]
 
 namespace eval bands {
     variable device_types {
-        ndiff pdiff nfetlvt pfet ndiffc pdiffc
+        ndiff pdiff nfetlvt nmoslvt pfet pmos nfet nmos ndiffc pdiffc
         psubdiff nsubdiff psubdiffcont nsubdiffcont
     }
     variable gate_types {polycont}
 }
 
-# rects of a .mag file as a dict type -> list of {x0 y0 x1 y1} in um
-proc bands::read_mag {file} {
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    if {[lindex $lines 0] ne "magic"} {
-        error "$file: not a magic layout"
-    }
-    set scale $template::grid
-    set type ""
-    set rects [dict create]
-    foreach line $lines {
-        if {[regexp {^magscale 1 (\d+)$} $line -> divisor]} {
-            set scale [expr {0.01 / $divisor}]
-        } elseif {[regexp {^<< (\S+) >>$} $line -> type]} {
-        } elseif {[string match "rect *" $line]} {
-            set values [lrange $line 1 end]
-            if {[llength $values] != 4 || ![string is list $values]} {
-                error "$file: bad line '$line'"
-            }
-            foreach value $values {
-                if {![string is integer -strict $value]} {
-                    error "$file: bad line '$line'"
-                }
-            }
+# rects of a .mag file as a dict layer -> list of {x0 y0 x1 y1} in um
+proc bands::boxes {file} {
+    set layout [mag::read $file]
+    set unit [dict get $layout unit]
+    set boxes [dict create]
+    dict for {layer rects} [dict get $layout rects] {
+        foreach rect $rects {
             set box {}
-            foreach value $values {
-                lappend box [expr {$value * $scale}]
+            foreach value $rect {
+                lappend box [expr {$value * $unit}]
             }
-            dict lappend rects $type $box
+            dict lappend boxes $layer $box
         }
     }
-    return $rects
+    return $boxes
 }
 
 proc bands::inside {box band} {
@@ -56,8 +38,7 @@ proc bands::check {file} {
     variable device_types
     variable gate_types
     set faults {}
-    set rects [read_mag $file]
-    dict for {type boxes} $rects {
+    dict for {type boxes} [boxes $file] {
         if {$type in $device_types} {
             set allowed [list $template::lower_band $template::upper_band]
         } elseif {$type in $gate_types} {
@@ -81,9 +62,18 @@ proc bands::check {file} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {$argc == 0} {
+        puts stderr "usage: tclsh gen/bands.tcl LEAF.mag ..."
+        exit 1
+    }
     set status 0
     foreach file $argv {
-        foreach fault [bands::check $file] {
+        if {[catch {bands::check $file} faults]} {
+            puts stderr "bands: $faults"
+            set status 1
+            continue
+        }
+        foreach fault $faults {
             puts stderr $fault
             set status 1
         }

@@ -1,0 +1,9 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< ndiff >>
+rect 252 63 309 153
+<< properties >>
+double FIXED_BBOX 0 0 92 476
+<< end >>

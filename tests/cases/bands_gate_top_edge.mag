@@ -1,0 +1,7 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< polycont >>
+rect 48 196 82 225
+<< end >>

@@ -1,0 +1,7 @@
+magic
+tech gf180mcuD
+magscale 1 2
+timestamp 0
+<< ndiff >>
+rect 252 63 309 153
+<< end >>

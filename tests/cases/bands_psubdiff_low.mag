@@ -1,0 +1,7 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< psubdiff >>
+rect 27 62 65 145
+<< end >>

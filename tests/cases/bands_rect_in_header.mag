@@ -1,0 +1,6 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+rect 252 63 309 153
+<< end >>

@@ -1,0 +1,8 @@
+magic
+tech sky130A
+magscale 1 2
+magscale 1 1
+timestamp 0
+<< ndiff >>
+rect 252 63 309 153
+<< end >>

@@ -1,0 +1,9 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< ndiff >>
+rect 252 63 309 153
+<< labels >>
+port 1 nsew signal input
+<< end >>
