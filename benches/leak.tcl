@@ -16,7 +16,7 @@ if {[catch {
     set netlist [file normalize [bench::environment SIGNOFF_NETLIST]]
     set directory [file normalize [bench::environment SIGNOFF_DIR]]
     set vdd [bench::environment SIGNOFF_VDD]
-    set ports [bench::subckt_ports $netlist $cell]
+    set ports [ngspice::subckt_ports $netlist $cell]
 } message]} {
     bench::fail $message
 }
@@ -35,22 +35,23 @@ foreach port [string tolower $ports] {
 }
 
 # well ties
-# A tap extracts to wiring alone, so an open tie changes no current. Its
-# resistance is taken from the layout first, and a bad tie withholds the
-# leakage figure, so that the leakage row fails rather than passes.
+# A tap extracts to wiring alone, so an open tie changes no current. Both ties
+# are measured on the layout and printed for their own rows, and the leakage
+# is still simulated.
 if {[string match *_tap_* $cell]} {
-    if {[catch {tie::report [file join [pwd] build mag $cell.mag]} faults]} {
-        bench::fail $faults
+    if {[catch {
+        set faults [tie::report [file join [pwd] build mag $cell.mag] \
+            [bench::environment SIGNOFF_RES] [bench::environment SIGNOFF_CAP]]
+    } message]} {
+        bench::fail $message
     }
-    if {[llength $faults] > 0} {
-        puts stderr "leak: [join $faults {; }]; no leakage figure"
-        exit 0
+    foreach fault $faults {
+        puts stderr "leak: $fault"
     }
 }
 
 # deck
 set deck [file join $directory leak.spice]
-set log [file join $directory leak.log]
 set channel [open $deck w]
 puts $channel "* supply current of $cell alone"
 puts $channel ".include $header"
@@ -69,8 +70,8 @@ close $channel
 
 # run
 if {[catch {
-    bench::ngspice $deck $log
-    set current [bench::value $log supply_current]
+    set log [bench::simulate $deck]
+    set current [dict get [ngspice::measurements $log supply_current] supply_current]
 } message]} {
     bench::fail $message
 }

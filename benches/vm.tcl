@@ -27,7 +27,7 @@ if {[catch {
     set netlist [bench::environment SIGNOFF_NETLIST]
     set directory [bench::environment SIGNOFF_DIR]
     set vdd [bench::environment SIGNOFF_VDD]
-    set ports [string tolower [bench::subckt_ports $netlist $cell]]
+    set ports [string tolower [ngspice::subckt_ports $netlist $cell]]
 } message]} {
     bench::fail $message
 }
@@ -69,7 +69,6 @@ set step 0.0005
 set points [expr {int(round($vdd / $step)) + 1}]
 set data [file join $directory vm.dat]
 set deck [file join $directory vm.spice]
-set log [file join $directory vm.log]
 file delete -force $data
 
 set channel [open $deck w]
@@ -89,7 +88,7 @@ puts $channel ".end"
 close $channel
 
 # run
-if {[catch {bench::ngspice $deck $log} message]} {
+if {[catch {bench::simulate $deck} message]} {
     bench::fail $message
 }
 

@@ -1,4 +1,6 @@
-namespace eval cells {}
+namespace eval cells {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
 
 set cells::supplies {
     VPWR {pg_type primary_power bias VPB level vdd}
@@ -50,28 +52,6 @@ proc cells::supplies {cell} {
     return $list
 }
 
-# ports of the first .subckt of a netlist, upper case
-proc cells::netlist_ports {path name} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] $name]} {
-            set ports {}
-            foreach word [lrange $words 2 end] {
-                if {[string first = $word] >= 0} {
-                    break
-                }
-                lappend ports [string toupper $word]
-            }
-            return $ports
-        }
-    }
-    error "no .subckt $name in $path"
-}
-
 # width and height from the SIZE line of a LEF macro
 proc cells::lef_size {path} {
     set channel [open $path r]
@@ -81,4 +61,16 @@ proc cells::lef_size {path} {
         error "no SIZE line in $path"
     }
     return [list $width $height]
+}
+
+# generated files go under the project's build/ and nowhere else, so that
+# the sign-off compares them with the committed views
+proc cells::inside_build {path} {
+    variable root
+    set build [file join $root build]
+    set normal [file normalize $path]
+    if {[string first $build/ $normal/] != 0} {
+        error "$path is outside $build"
+    }
+    return $path
 }

@@ -23,20 +23,12 @@ set char::grids {
     }
 }
 
-# time steps a window; the step bound is the window over this
+# time steps per window
 set char::steps 2000
 
 proc char::usage {} {
-    puts stderr "usage: tclsh char/char.tcl --netlists DIR|PATTERN --config TOML --limits TOML\
+    error "usage: tclsh char/char.tcl --netlists DIR|PATTERN --config TOML --limits TOML\
         \[--jobs N\] \[--out DIR\] \[--work DIR\] \[--lef DIR\] \[--corner NAME\]... \[--width CELL=UM\]... CELL..."
-    exit 2
-}
-
-proc char::inside_build {path} {
-    if {"build" ni [file split [file normalize $path]]} {
-        error "$path is outside build/"
-    }
-    return $path
 }
 
 proc char::grid {corner} {
@@ -69,7 +61,8 @@ proc char::deck {name cell corner header netlist folder} {
     set nodes {}
     set sources {}
     set powered {}
-    foreach port [cells::netlist_ports $netlist $name] {
+    set returned {}
+    foreach port [string toupper [ngspice::subckt_ports $netlist $name]] {
         if {$port ni [dict get $cell ports]} {
             error "$netlist: port $port of $name is not in its cell description"
         }
@@ -78,14 +71,15 @@ proc char::deck {name cell corner header netlist folder} {
         if {[dict exists $cells::supplies $port]} {
             set high [expr {[dict get $cells::supplies $port level] eq "vdd"}]
             lappend sources "v$node $node 0 [expr {$high ? $vdd : 0}]"
-            if {$high} {
-                lappend powered "i(v$node)"
-            }
+            lappend [expr {$high ? "powered" : "returned"}] "i(v$node)"
         }
     }
     set supply_current [join $powered " + "]
+    if {[llength $returned] == 0} {
+        error "$netlist: $name has no supply port at 0 V"
+    }
     if {[llength $nodes] != [llength [dict get $cell ports]]} {
-        error "$netlist: $name has ports [cells::netlist_ports $netlist $name], expected [dict get $cell ports]"
+        error "$netlist: $name has ports [ngspice::subckt_ports $netlist $name], expected [dict get $cell ports]"
     }
 
     set lines [list "$name at [dict get $corner name], written by char/char.tcl"]
@@ -137,12 +131,15 @@ proc char::deck {name cell corner header netlist folder} {
         }
     }
 
-    # leakage is the power of every source, the input's gate leakage included
+    # Leakage is the power of every source, the input's gate leakage included,
+    # written by KCL in the currents of the sources at 0 V. The sources at VDD
+    # feed the wells through the models' 50 ohm body resistors and read about
+    # 2^-55 A of solver rounding, more than the devices draw at ss.
     foreach level {0 1} {
         set vin [expr {$level * $vdd}]
         lappend lines "alter @va\[dc\] = $vin"
         lappend lines "op"
-        lappend lines "let leakage_$level = ($supply_current) * $vdd + i(va) * $vin"
+        lappend lines "let leakage_$level = -([join $returned { + }]) * $vdd + i(va) * ([expr {$vin - $vdd}])"
         lappend lines "print leakage_$level"
         lappend names leakage_$level
     }
@@ -150,13 +147,6 @@ proc char::deck {name cell corner header netlist folder} {
 
     set path [file join $folder $name.spice]
     file mkdir $folder
-
-    # ngspice starts two solver threads whatever OMP_NUM_THREADS says; only
-    # this variable, read from the start folder, holds it to one
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
@@ -302,8 +292,8 @@ proc char::main {arguments} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    set out [char::inside_build [dict get $options --out]]
-    set work [char::inside_build [dict get $options --work]]
+    set out [cells::inside_build [dict get $options --out]]
+    set work [cells::inside_build [dict get $options --work]]
 
     if {![string is integer -strict [dict get $options --jobs]] || [dict get $options --jobs] < 1} {
         char::usage

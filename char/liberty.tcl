@@ -193,8 +193,14 @@ proc liberty::read {path} {
     set text [::read $channel]
     close $channel
     regsub -all {/\*.*?\*/} $text " " text
+    if {[string first /* $text] >= 0} {
+        error "$path: unclosed comment"
+    }
     regsub -all {\\\n} $text " " text
-    set tokens [regexp -all -inline {"(?:[^"\\]|\\.)*"|[^\s(){}:;,"]+|[(){}:;,]} $text]
+    set tokens [regexp -all -inline {"(?:[^"\\]|\\.)*"|[^\s(){}:;,"]+|[(){}:;,]|"} $text]
+    if {"\"" in $tokens} {
+        error "$path: unclosed string"
+    }
     set position 0
     set items [liberty::statements $tokens position $path]
     if {$position < [llength $tokens]} {
@@ -203,8 +209,8 @@ proc liberty::read {path} {
     return $items
 }
 
-proc liberty::statements {tokens positionName path} {
-    upvar 1 $positionName position
+proc liberty::statements {tokens position_name path} {
+    upvar 1 $position_name position
     set items {}
     while {$position < [llength $tokens] && [lindex $tokens $position] ne "\}"} {
         set name [lindex $tokens $position]

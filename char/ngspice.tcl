@@ -40,7 +40,7 @@ proc ngspice::header {corner options pdk} {
 }
 
 # printed "name = value" lines of a log; every name asked for must be there
-# as a number, and a failed measurement of that name stops the read
+# exactly once as a number, and a failed measurement of that name stops the read
 proc ngspice::measurements {log names} {
     if {[catch {open $log r} channel]} {
         error "no output of deck [file rootname $log].spice"
@@ -55,7 +55,7 @@ proc ngspice::measurements {log names} {
         if {[regexp -nocase {^\s*meas\s+\S+\s+(\S+)\s.*failed!?\s*$} $line -> name]} {
             dict set failed [string tolower $name] 1
         } elseif {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S*)} $line -> name value]} {
-            dict set found [string tolower $name] $value
+            dict lappend found [string tolower $name] $value
         }
     }
 
@@ -68,7 +68,11 @@ proc ngspice::measurements {log names} {
         if {![dict exists $found $key]} {
             error "measurement $name missing from deck $deck"
         }
-        set value [dict get $found $key]
+        set values [dict get $found $key]
+        if {[llength $values] != 1} {
+            error "measurement $name printed [llength $values] times in deck $deck"
+        }
+        set value [lindex $values 0]
         if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
             error "measurement $name of deck $deck is no number: $value"
         }
@@ -77,9 +81,45 @@ proc ngspice::measurements {log names} {
     return $result
 }
 
-# run decks side by side, at most jobs at once; returns seconds per deck
+# ports of a subcircuit as written, continuation lines joined
+proc ngspice::subckt_ports {path name} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read netlist $path"
+    }
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] $name]} {
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] >= 0 || [string equal -nocase $word params:]} {
+                    break
+                }
+                lappend ports $word
+            }
+            return $ports
+        }
+    }
+    error "no .subckt $name in $path"
+}
+
+# ngspice 45 starts two solver threads whatever OMP_NUM_THREADS says; only a
+# .spiceinit in the folder that it starts from holds it to one
+proc ngspice::spiceinit {folder} {
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+}
+
+# run decks side by side, at most jobs at once, each in its own folder with
+# its log beside it; returns seconds per deck
 proc ngspice::run {decks jobs} {
-    set ::env(OMP_NUM_THREADS) 1
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "jobs must be a whole number of at least 1, not '$jobs'"
+    }
     set ::ngspice::queue $decks
     set ::ngspice::running 0
     set ::ngspice::errors {}
@@ -100,6 +140,7 @@ proc ngspice::run {decks jobs} {
 
 proc ngspice::start {deck} {
     set folder [file dirname $deck]
+    ngspice::spiceinit $folder
     set log [open [file rootname $deck].log w]
     set command [list | sh -c {cd "$1" && exec ngspice -b "$2" 2>&1} sh $folder [file tail $deck]]
     set channel [open $command r]
@@ -108,6 +149,8 @@ proc ngspice::start {deck} {
     incr ::ngspice::running
 }
 
+# ngspice -b exits 0 after many failures inside a control block, so the log
+# is searched as well as the exit status
 proc ngspice::finished {channel log deck started} {
     puts -nonewline $log [read $channel]
     if {![eof $channel]} {
@@ -115,8 +158,17 @@ proc ngspice::finished {channel log deck started} {
     }
     close $log
     fconfigure $channel -blocking 1
+    set problems {}
     if {[catch {close $channel} message]} {
-        lappend ::ngspice::errors "ngspice failed on deck $deck: $message"
+        lappend problems $message
+    }
+    set path [file rootname $deck].log
+    set input [open $path r]
+    set text [read $input]
+    close $input
+    lappend problems {*}[regexp -all -inline -line {^.*(?:[Ee]rror|aborted|singular|Timestep too small).*$} $text]
+    if {[llength $problems] > 0} {
+        lappend ::ngspice::errors "ngspice failed on deck $deck (log $path): [join [lrange $problems 0 4] {; }]"
     }
     dict set ::ngspice::seconds $deck [expr {([clock milliseconds] - $started) / 1000.0}]
     incr ::ngspice::running -1

@@ -129,12 +129,9 @@ proc specify::main {arguments} {
         }
     }
     if {[llength $paths] == 0} {
-        puts stderr "usage: tclsh char/specify.tcl --lib LIBERTY... \[--out DIR\] \[CELL...\]"
-        exit 2
+        error "usage: tclsh char/specify.tcl --lib LIBERTY... \[--out DIR\] \[CELL...\]"
     }
-    if {"build" ni [file split [file normalize $out]]} {
-        error "$out is outside build/"
-    }
+    cells::inside_build $out
 
     set libraries [lmap path $paths {liberty::read $path}]
     if {[llength $names] == 0} {

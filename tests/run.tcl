@@ -47,11 +47,32 @@ proc near {name script expected tolerance} {
     lappend failures "$name: got {$result}, expected $expected within [expr {$tolerance * 100}] %"
 }
 
+# a command in a child process, as its exit code and output
+proc child {args} {
+    set code 0
+    if {[catch {exec {*}$args 2>@1} output options]} {
+        set status [dict get $options -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
+        regsub {\nchild process exited abnormally$} $output "" output
+    }
+    return [list $code [string trim $output]]
+}
+
 set pattern [expr {$argc > 0 ? [lindex $argv 0] : "test_*.tcl"}]
-foreach file [lsort [glob -nocomplain -directory [file join $root tests] $pattern]] {
+set files [lsort [glob -nocomplain -directory [file join $root tests] $pattern]]
+if {[llength $files] == 0} {
+    puts "FAIL no test file matches $pattern"
+    exit 1
+}
+
+foreach file $files {
+    set before [expr {$passed + $failed}]
     if {[catch {source $file} message]} {
         incr failed
         lappend failures "[file tail $file]: $message"
+    } elseif {$passed + $failed == $before} {
+        incr failed
+        lappend failures "[file tail $file]: no check ran"
     }
 }
 

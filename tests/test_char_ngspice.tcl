@@ -13,6 +13,7 @@ fails "missing name" {ngspice::measurements $output {delay_fall_0_0 slew_rise_1_
 fails "failed measurement" {ngspice::measurements $output {delay_rise_0_0}} "measurement delay_rise_0_0 failed in deck *char_meas.spice"
 fails "garbled number" {ngspice::measurements $output {slew_rise_0_0}} "measurement slew_rise_0_0 of deck * is no number: 1.2.5e-08"
 fails "nan" {ngspice::measurements $output {leakage_1}} "*is no number: nan"
+fails "printed twice" {ngspice::measurements $output {supply_current}} "measurement supply_current printed 2 times in deck *char_meas.spice"
 fails "empty output" {ngspice::measurements [file join $cases char_meas_empty.out] {leakage_0}} "measurement leakage_0 missing*"
 fails "no output at all" {ngspice::measurements [file join $cases char_none.out] {leakage_0}} "no output of deck*"
 
@@ -24,10 +25,11 @@ proc read_lines {path} {
     return $lines
 }
 
+# the fixtures are signoff's headers with the kit's path written as $PDK_ROOT
 set corners [dict get [toml::read [file join $cases char_limits.toml]] corner]
 foreach corner $corners {
     set name [dict get $corner name]
-    set ours [split [string trimright [ngspice::header $corner gmin=1e-18 /opt/pdk] \n] \n]
+    set ours [split [string trimright [ngspice::header $corner gmin=1e-18 {$PDK_ROOT}] \n] \n]
     set theirs [read_lines [file join $fixtures signoff_header_$name.spice]]
     check "header line count $name" {llength $ours} [llength $theirs]
     set differing {}
@@ -40,4 +42,4 @@ foreach corner $corners {
 }
 
 set mixed [dict create name odd process tt vdd 0.5 temp 27 res high cap typ]
-fails "res high with cap typical" {ngspice::header $mixed "" /opt/pdk} "corner odd: no models for res = high with cap = typ"
+fails "res high with cap typical" {ngspice::header $mixed "" {$PDK_ROOT}} "corner odd: no models for res = high with cap = typ"

@@ -1,7 +1,8 @@
 source [file join $root benches bench.tcl]
 
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] leak_test_[pid]]
-file delete -force $scratch
+source [file join $root char toml.tcl]
+
+set scratch [file join $root build test_leak]
 file mkdir $scratch
 
 proc write_file {path text} {
@@ -12,8 +13,13 @@ proc write_file {path text} {
     return $path
 }
 
-# the bench on a netlist of one cell; returns exit code and output
-proc leak_run {cell netlist {header ""} {folder ""}} {
+# the slow corner's models, written as char/ writes them
+set slow [lindex [toml::get [toml::read [file join $root signoff zipdelaygen.limits.toml]] corner] 1]
+set slow_header [write_file [file join $scratch ss_header.spice] \
+    [ngspice::header $slow gmin=1e-18 $env(PDK_ROOT)]]
+
+# the bench on a netlist of one cell, started in folder; returns exit code and output
+proc leak_run {cell netlist {header ""} {folder ""} {corner {SIGNOFF_RES typ SIGNOFF_CAP typ}}} {
     global root scratch env
     if {$header eq ""} {
         set header [write_file [file join $scratch header.spice] ".option gmin=1e-18\n.param vdd=0.5\n"]
@@ -21,22 +27,20 @@ proc leak_run {cell netlist {header ""} {folder ""}} {
     set run [file join $scratch run]
     file delete -force $run
     file mkdir $run
-    set env(SIGNOFF_HEADER) $header
-    set env(SIGNOFF_NETLIST) [write_file [file join $scratch cell.spice] $netlist]
-    set env(SIGNOFF_DIR) $run
-    set env(SIGNOFF_VDD) 0.5
+    set variables [dict merge [dict create SIGNOFF_HEADER $header \
+        SIGNOFF_NETLIST [write_file [file join $scratch cell.spice] $netlist] \
+        SIGNOFF_DIR $run SIGNOFF_VDD 0.5] $corner]
+    dict for {name value} $variables {
+        set env($name) $value
+    }
     set here [pwd]
     cd [expr {$folder eq "" ? $root : $folder}]
-    set code 0
-    if {[catch {exec tclsh [file join $root benches leak.tcl] $cell 2>@1} output options]} {
-        set status [dict get $options -errorcode]
-        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
-    }
+    set result [child tclsh [file join $root benches leak.tcl] $cell]
     cd $here
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    dict for {name value} $variables {
         unset env($name)
     }
-    return [list $code $output]
+    return $result
 }
 
 proc leak_pa {result} {
@@ -49,19 +53,6 @@ proc leak_pa {result} {
     }
     return $value
 }
-
-# reader
-set log [write_file [file join $scratch good.log] "No. of Data Rows : 1\nsupply_current = 5.000000e-10\n"]
-check "reader" {bench::value $log supply_current} 5e-10
-fails "reader, no output" {bench::value [file join $scratch none.log] supply_current} "no ngspice output *"
-set log [write_file [file join $scratch empty.log] ""]
-fails "reader, empty output" {bench::value $log supply_current} "*holds supply_current 0 times*"
-set log [write_file [file join $scratch garbled.log] "supply_current = 5.0000#0e-10\n"]
-fails "reader, garbled value" {bench::value $log supply_current} "supply_current in * is no number*"
-set log [write_file [file join $scratch nan.log] "supply_current = nan\n"]
-fails "reader, nan" {bench::value $log supply_current} "supply_current in * is no number*"
-set log [write_file [file join $scratch twice.log] "supply_current = 1e-12\nsupply_current = 2e-12\n"]
-fails "reader, printed twice" {bench::value $log supply_current} "*holds supply_current 2 times*"
 
 # shorts between the rails
 set cell ".subckt shorted VGND VNB VPB VPWR\nR1 VPWR VGND %s\n.ends shorted\n"
@@ -81,31 +72,39 @@ set fill [join {
     "Rfloat0 vnb_ 0 1e15" "Rfloat1 vpb_ 0 1e15"
     ".ends zdg_fill_1"
 } \n]\n
-set fixture [file join $root tests fixtures signoff_header_ss_n40C_0v50.spice]
-set layout [file join $scratch project build mag zdg_tap_1.mag]
+set project [file join $scratch project]
+set layout [file join $project build mag zdg_tap_1.mag]
 file mkdir [file dirname $layout]
+set high {SIGNOFF_RES high SIGNOFF_CAP high}
 file copy -force [file join $root tests cases tie_good.mag] $layout
-set result [leak_run zdg_tap_1 $tap $fixture [file join $scratch project]]
+set result [leak_run zdg_tap_1 $tap $slow_header $project $high]
 check "tap, ties printed" {regexp -all -line {^tie_v(gnd|pwr)_ohm = } [lindex $result 1]} 2
+near "tap, substrate tie at high resistance" {
+    lindex [regexp -inline -line {^tie_vgnd_ohm = (\S+)$} [lindex $result 1]] 1
+} [expr {840.0 + 17.0 * 1.0 / 0.2 + 23.0}] 1e-6
 check "tap leakage" {leak_pa $result} 0
-check "fill leakage" {leak_pa [leak_run zdg_fill_1 $fill $fixture]} 0
+check "fill leakage" {leak_pa [leak_run zdg_fill_1 $fill $slow_header]} 0
 
 # the fill with its nwell node on VPB: one 1e15 ohm to ground
 near "fill with its well on VPB" {
-    leak_pa [leak_run zdg_fill_1 [string map {vpb_ VPB} $fill] $fixture]
+    leak_pa [leak_run zdg_fill_1 [string map {vpb_ VPB} $fill] $slow_header]
 } [expr {0.5 / 1e15 * 1e12}] 1e-4
 
-# an open tie prints its floor and withholds the leakage, before the simulation
+# an open tie prints its sentinel for the tie row, and the leakage as well
 file copy -force [file join $root tests cases tie_no_contact.mag] $layout
-set result [leak_run zdg_tap_1 $tap "" [file join $scratch project]]
+set result [leak_run zdg_tap_1 $tap "" $project]
 check "open tie, bench itself runs" {lindex $result 0} 0
-check "open tie, floor printed" {regexp -line {^tie_vgnd_ohm = 1e\+18$} [lindex $result 1]} 1
-check "open tie, no leakage figure" {regexp -line {^leak_pa} [lindex $result 1]} 0
+check "open tie, sentinel printed" {regexp -line {^tie_vgnd_ohm = 1e\+18$} [lindex $result 1]} 1
+check "open tie, leakage still printed" {leak_pa $result} 0
 check "open tie named" {regexp {substrate tie \(VGND\): open, no contact} [lindex $result 1]} 1
-check "open tie, no simulation" {file exists [file join $scratch run leak.spice]} 0
 
+# the tap without its corner or its layout
+file copy -force [file join $root tests cases tie_good.mag] $layout
+set result [leak_run zdg_tap_1 $tap "" $project {SIGNOFF_CAP typ}]
+check "tap without SIGNOFF_RES exits 1" {lindex $result 0} 1
+check "tap without SIGNOFF_RES, no figure" {regexp -line {^(leak_pa|tie_)} [lindex $result 1]} 0
 file delete $layout
-set result [leak_run zdg_tap_1 $tap "" [file join $scratch project]]
+set result [leak_run zdg_tap_1 $tap "" $project]
 check "tap without layout exits 1" {lindex $result 0} 1
 check "tap without layout, no leakage figure" {regexp -line {^leak_pa} [lindex $result 1]} 0
 
@@ -117,4 +116,3 @@ set result [leak_run other ".subckt other A VGND VPWR\nR1 A VGND 1e9\n.ends othe
 check "signal port refused" {lindex $result 0} 1
 check "no subckt" {lindex [leak_run absent $tap] 0} 1
 
-file delete -force $scratch
