@@ -1,0 +1,5 @@
+kind = "cells"
+
+[library]
+cells = ["zdg_inv_1",
+    "zdg_tap_1"

@@ -1,0 +1,3 @@
+/* cut short
+library ("x") {
+}

@@ -1,0 +1,5 @@
+library ("x") {
+    cell ("zdg_inv_1" {
+        area : 5.474;
+    }
+}

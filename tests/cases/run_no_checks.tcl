@@ -1,0 +1,1 @@
+set unused 0
