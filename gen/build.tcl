@@ -115,7 +115,9 @@ proc build_cell {cell recipe} {
     cd [file join $root build mag]
     save $cell
     gds write [file join $root build gds $cell.gds]
-    lef write [file join $root build lef $cell.lef]
+    set lef [file join $root build lef $cell.lef]
+    lef write $lef
+    prepend_line $lef "# $cell, written by gen/build.tcl from gen/recipes.tcl and the leaf layouts"
 
     extract all
     ext2spice lvs
@@ -124,8 +126,19 @@ proc build_cell {cell recipe} {
     cd $root
 }
 
+proc prepend_line {file line} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set channel [open $file w]
+    puts $channel $line
+    puts -nonewline $channel $text
+    close $channel
+}
+
 proc write_site_lef {file} {
     set channel [open $file w]
+    puts $channel "# site $template::site, written by gen/build.tcl from tech/template.tcl"
     puts $channel "VERSION 5.7 ;"
     puts $channel "SITE $template::site"
     puts $channel "  CLASS CORE ;"

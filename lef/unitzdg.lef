@@ -1,3 +1,4 @@
+# site unitzdg, written by gen/build.tcl from tech/template.tcl
 VERSION 5.7 ;
 SITE unitzdg
   CLASS CORE ;

@@ -55,14 +55,14 @@ library ("zipdelaygen__ss_n40C_0v50") {
         area : 5.474;
         cell_footprint : "zdg_inv";
         leakage_power () {
-            value : 4.67833e-05;
+            value : 3.30474e-05;
             when : "!A";
         }
         leakage_power () {
-            value : 2.40151e-05;
+            value : 1.09143e-05;
             when : "A";
         }
-        cell_leakage_power : 3.53992e-05;
+        cell_leakage_power : 2.19809e-05;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -153,13 +153,13 @@ library ("zipdelaygen__ss_n40C_0v50") {
                 rise_power ("energy_7x7") {
                     index_1("100, 300, 1000, 3500, 12000, 45000, 150000");
                     index_2("0.5, 1, 2, 4, 8, 16, 32");
-                    values("0.627092, 0.625876, 0.62711, 0.626848, 0.624018, 0.630204, 0.63041", \
-                        "0.621477, 0.622651, 0.62412, 0.625198, 0.626408, 0.627019, 0.63261", \
-                        "0.615502, 0.616651, 0.61875, 0.621278, 0.623658, 0.625304, 0.62581", \
-                        "0.608937, 0.610336, 0.612515, 0.615462, 0.618873, 0.621868, 0.62276", \
-                        "0.602365, 0.60373, 0.605728, 0.608326, 0.611571, 0.615207, 0.619208", \
-                        "0.595885, 0.597159, 0.599033, 0.601496, 0.604441, 0.607747, 0.611303", \
-                        "0.590749, 0.591833, 0.593482, 0.59575, 0.59848, 0.601566, 0.604887");
+                    values("0.627093, 0.625878, 0.627112, 0.62685, 0.624022, 0.63021, 0.630422", \
+                        "0.621478, 0.622652, 0.624122, 0.6252, 0.626412, 0.627025, 0.632622", \
+                        "0.615503, 0.616652, 0.618752, 0.62128, 0.623662, 0.62531, 0.625822", \
+                        "0.608938, 0.610337, 0.612516, 0.615465, 0.618876, 0.621875, 0.622772", \
+                        "0.602367, 0.603731, 0.60573, 0.608329, 0.611575, 0.615214, 0.619221", \
+                        "0.595888, 0.597163, 0.599037, 0.6015, 0.604447, 0.607755, 0.611317", \
+                        "0.590756, 0.591841, 0.59349, 0.595759, 0.59849, 0.601579, 0.604905");
                 }
                 fall_power ("energy_7x7") {
                     index_1("100, 300, 1000, 3500, 12000, 45000, 150000");
@@ -167,10 +167,10 @@ library ("zipdelaygen__ss_n40C_0v50") {
                     values("-0.146185, -0.146164, -0.14615, -0.146147, -0.146162, -0.146191, -0.146348", \
                         "-0.146358, -0.146252, -0.146126, -0.146007, -0.146163, -0.146156, -0.14619", \
                         "-0.147522, -0.147159, -0.146767, -0.146427, -0.146191, -0.145996, -0.145981", \
-                        "-0.15093, -0.150018, -0.148833, -0.147771, -0.146983, -0.14648, -0.146191", \
-                        "-0.157426, -0.155915, -0.153817, -0.151456, -0.149355, -0.147845, -0.146937", \
-                        "-0.165498, -0.16405, -0.161854, -0.158865, -0.155378, -0.152045, -0.149483", \
-                        "-0.171555, -0.170369, -0.168543, -0.165973, -0.162712, -0.158892, -0.154896");
+                        "-0.15093, -0.150018, -0.148833, -0.147771, -0.146983, -0.14648, -0.14619", \
+                        "-0.157425, -0.155914, -0.153816, -0.151456, -0.149354, -0.147845, -0.146936", \
+                        "-0.165496, -0.164048, -0.161852, -0.158863, -0.155376, -0.152043, -0.149481", \
+                        "-0.171548, -0.170362, -0.168537, -0.165967, -0.162705, -0.158886, -0.154889");
                 }
             }
         }

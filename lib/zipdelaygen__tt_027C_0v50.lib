@@ -55,14 +55,14 @@ library ("zipdelaygen__tt_027C_0v50") {
         area : 5.474;
         cell_footprint : "zdg_inv";
         leakage_power () {
-            value : 0.0834014;
+            value : 0.0833899;
             when : "!A";
         }
         leakage_power () {
-            value : 0.198645;
+            value : 0.198628;
             when : "A";
         }
-        cell_leakage_power : 0.141023;
+        cell_leakage_power : 0.141009;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -154,12 +154,12 @@ library ("zipdelaygen__tt_027C_0v50") {
                     index_1("2, 6, 18, 55, 160, 500, 1500");
                     index_2("0.5, 1, 2, 4, 8, 16, 32");
                     values("0.647002, 0.647892, 0.648541, 0.649384, 0.650056, 0.647489, 0.653391", \
-                        "0.641521, 0.643326, 0.64546, 0.647383, 0.648585, 0.649333, 0.649989", \
-                        "0.632663, 0.635117, 0.638462, 0.64221, 0.645466, 0.64752, 0.648086", \
+                        "0.641521, 0.643326, 0.64546, 0.647383, 0.648585, 0.649333, 0.64999", \
+                        "0.632663, 0.635117, 0.638462, 0.64221, 0.645467, 0.64752, 0.648086", \
                         "0.623063, 0.625412, 0.628866, 0.63334, 0.638306, 0.642834, 0.645976", \
                         "0.615028, 0.617088, 0.620182, 0.624315, 0.629202, 0.6347, 0.639947", \
-                        "0.609824, 0.611153, 0.613313, 0.616461, 0.620537, 0.625396, 0.630802", \
-                        "0.616016, 0.61584, 0.61581, 0.616278, 0.617629, 0.620143, 0.623674");
+                        "0.609824, 0.611153, 0.613313, 0.616461, 0.620538, 0.625396, 0.630802", \
+                        "0.616016, 0.615841, 0.61581, 0.616278, 0.61763, 0.620143, 0.623674");
                 }
                 fall_power ("energy_7x7") {
                     index_1("2, 6, 18, 55, 160, 500, 1500");
@@ -170,7 +170,7 @@ library ("zipdelaygen__tt_027C_0v50") {
                         "-0.169453, -0.166603, -0.162769, -0.15867, -0.155235, -0.152914, -0.151565", \
                         "-0.182519, -0.179547, -0.174995, -0.169024, -0.162783, -0.157654, -0.154192", \
                         "-0.191727, -0.189896, -0.186781, -0.181972, -0.175403, -0.167943, -0.161238", \
-                        "-0.187562, -0.187551, -0.187174, -0.185919, -0.183122, -0.178315, -0.171699");
+                        "-0.187562, -0.187551, -0.187173, -0.185919, -0.183122, -0.178315, -0.171699");
                 }
             }
         }
