@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any cell was drawn, and again by reading cases against the plan and the specification. Each finding is kept here with the failing case, its severity, the fix or the reason for none, and the test, run or issue that covers it. Findings R1 to R15 are those of the plan review. R16 was found when the first cells met the abutment check, and R17 is the first case of the second reading.
+The plan was reviewed before any cell was drawn, and again by reading cases against the plan and the specification. Each finding is kept here with the failing case, its severity, the fix or the reason for none, and the test, run or issue that covers it. Findings R1 to R15 are those of the plan review. R16 was found when the first cells met the abutment check, and R17 is the first case of the second reading. R18 to R24 come from a review of the landed code, which included an independent simulation of zdg_inv_1 and faults planted in copies.
 
 .. list-table::
    :header-rows: 1
@@ -16,11 +16,11 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - A non-inverting cell crosses VDD/2 three times, so a first-crossing threshold reads −100 % or +100 %.
      - high
      - The threshold is the input voltage where the output passes VDD/2, for every cell, and a sweep with other than one crossing fails.
-     - tests/test_threshold.tcl (flat line, three crossings, a curve just short of the level); vm_buf_2 waits for zdg_buf_2.
+     - tests/test_threshold.tcl (flat line, three crossings, a curve just short of the level). vm_buf_2 waits for zdg_buf_2.
    * - R2
      - Halving each data-pMOS finger of zdg_clkinv_1 goes under the 0.42 um model minimum and crashes ngspice.
      - high
-     - The fault draws one finger of 0.75 um, half the total width.
+     - The fault draws the data pMOS as one finger of half the total balanced width. With three fingers of 0.515 um that is 0.7725 um, which the 5 nm grid takes as 0.77 um.
      - issue 3, with zdg_clkinv_1.
    * - R3
      - Dropping a finger of zdg_dcdly_4 also drops E[3], and the bench stops on a port count.
@@ -30,13 +30,13 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
    * - R4
      - The full block needs cells not drawn yet, and without fill a gap breaks nwell.2a.
      - high
-     - block/core.v from the central cells is the routed block until every cell exists; zdg_fill_1 is drawn now.
-     - zdg_fill_1 passes drc, abutment and leak_fill_1 here; the block is issue 5.
+     - block/core.v from the central cells is the routed block until every cell exists. zdg_fill_1 is drawn now.
+     - zdg_fill_1 passes drc, abutment and leak_fill_1. The block is issue 5.
    * - R5
      - The ngspice default gmin of 1e-12 S swamps sub-pA leakage.
      - medium
      - gmin = 1e-18 S in the [spice] options of the sign-off configuration, which char/ reads.
-     - zdg_inv_1 extracted at ss −40 °C: leakage 7.98e-5 pA (A low) and 2.26e-5 pA (A high) at 1e-18 S, unchanged and 2.43e-5 pA at 1e-20 S (under 10 %), against 0.50 and 1.50 pA at 1e-12 S.
+     - The characterisation deck of zdg_inv_1 extracted at ss_n40C_0v50, run on 2026-12-19 with only its gmin changed: leakage 3.30e-5 pW (A low) and 1.09e-5 pW (A high) at 1e-18 S, 3.28e-5 and 1.02e-5 pW at 1e-20 S (under 10 %), against 0.25 and 0.75 pW at 1e-12 S.
    * - R6
      - A STOP window sized for tt spans less than one tap at ss, so every code is 00000000 and bubble-free.
      - medium
@@ -56,17 +56,17 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - Three pMOS fingers make the cells larger than the kit's.
      - medium
      - None under the specification's device rules.
-     - zdg_inv_1 is 5.474 um² against 3.754 um² for sky130_fd_sc_hd__inv_1 (1.46 times); make compare is pending.
+     - zdg_inv_1 is 5.474 um² against 3.754 um² for sky130_fd_sc_hd__inv_1 (1.46 times). make compare is pending.
    * - R10
      - Rise and fall slews can't be balanced at 0.5 V.
      - medium
      - Equal slews are no sizing target.
-     - the Liberty tables of zdg_inv_1; the clock-pMOS study is issue 3.
+     - the Liberty tables of zdg_inv_1. The clock-pMOS study is issue 3.
    * - R11
      - A build that writes the committed views in place compares each file with itself.
      - high
      - Every generated file goes under build/, and only make update copies views into cells/, lef/, lib/ and verilog/.
-     - char/ refuses an output folder outside build/ (tests/test_char_*.tcl); rebuilt in the sign-off run.
+     - char/char.tcl and char/specify.tcl refuse an output or work folder outside the project's build/ (tests/test_char_limits.tcl). Rebuilt in the sign-off run.
    * - R12
      - A coarse time step fakes the DCO step.
      - medium
@@ -81,12 +81,12 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - Hand-drawn leaves drift from the template.
      - low
      - The generator draws rails, wells and implants from tech/template.tcl, and a unit check fails where a leaf's diffusion or contact leaves its band.
-     - tests/test_leaf_bands.tcl, with a case 5 nm past each band; lvs.
+     - tests/test_leaf_bands.tcl, with a case 5 nm past each band edge (see R22), and lvs.
    * - R15
      - The tap's leakage bench catches a short but not an open tie, and the disable arc of zdg_clkinv_1 is not re-simulated.
      - low
      - The tap bench prints the resistance of each well tie.
-     - leak_tap_1 (see R17); the disable arc is issue 3.
+     - leak_tap_1 and the rows tie_vgnd_tap_1 and tie_vpwr_tap_1 (see R17 and R23). The disable arc is issue 3.
    * - R16
      - Select implants drawn to the row edges touch only at a corner where a tap meets two other cells across flipped rows (KLayout nsdm.1, nsdm.2, psdm.1 and psdm.2 in the abutment array).
      - medium
@@ -95,5 +95,40 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
    * - R17
      - With the contact between the substrate tap and VGND removed, zdg_tap_1 still extracts to no DC path and reads 0 pA, inside the 1 pA row. Its extracted netlist has no well node, so no other check sees the open.
      - high
-     - The leak_tap_1 bench reads both well ties from the layout and fails, printing no leakage, when a tie is missing or over 1000 ohm.
-     - fault tap_open_tie in the sign-off configuration; tests/test_tie.tcl.
+     - The leak_tap_1 bench reads both well ties from the layout, and the rows tie_vgnd_tap_1 and tie_vpwr_tap_1 hold each to 1000 ohm. An open tie reads a sentinel of 1e18 ohm.
+     - fault tap_open_tie in the sign-off configuration. tests/test_tie.tcl.
+   * - R18
+     - The tie figures at ss_n40C_0v50 used the typical resistances, because the tap bench read only the typical extract variant of the Magic technology file. With the high-resistance values the VGND tie of zdg_tap_1 is 915 ohm, not 633 ohm, against the 1000 ohm row.
+     - high
+     - The tie bench takes the corner's res and cap from SIGNOFF_RES and SIGNOFF_CAP and reads the matching extract variant (hrhc at ss). An unknown pair fails.
+     - tests/test_tie.tcl gives tie_good.mag 658.3 ohm at typical and 948 ohm at high by hand calculation, so the ratio is 1.44. leak_tap_1 prints 915 ohm and 384.5 ohm at ss in the sign-off run.
+   * - R19
+     - The sense of vm_inv_1 was never tested. A copy of benches/vm.tcl that reports VDD − Vm passed every test, because the inverter sits at −0.004 % and the flipped figure is +0.004 %.
+     - high
+     - tests/test_vm.tcl runs the bench on behavioural stand-in cells whose thresholds are 0.20 V (inverting) and 0.32 V (non-inverting), with a held enable, and on a missing SIGNOFF_ variable, a garbled PORT=level word and unknown ports, each of which must fail.
+     - tests/test_vm.tcl. The copy that reports VDD − Vm fails 5 of its checks.
+   * - R20
+     - ngspice 45 runs two solver threads whatever OMP_NUM_THREADS says, and only char/ wrote the .spiceinit that holds it to one. The benches, the balance sweep and the unit tests ran on two threads.
+     - medium
+     - One runner in char/ngspice.tcl writes the one-thread .spiceinit into the folder of every deck and checks the exit status and the log. char/, the benches, the balance sweep and the tests use it, and one reader gives the ports of a subcircuit.
+     - tests/test_vm.tcl and tests/test_char_deck.tcl read the .spiceinit of their run folders.
+   * - R21
+     - leaf/balance.tcl, a product script, read its model header from tests/fixtures/, and the fixtures and two tests held a literal path to the PDK.
+     - medium
+     - The balance sweep writes its header with the writer that char/ uses, from the locked corner and PDK_ROOT. The fixtures hold the path as $PDK_ROOT.
+     - tests/test_char_ngspice.tcl compares the writer with the fixtures line for line. ``make balance`` picks 0.515 um again.
+   * - R22
+     - The band check returned nothing for a truncated .mag, read a file without magscale at half its size, skipped use lines and unknown layers, and exited 0 when given no files.
+     - medium
+     - One strict reader in gen/mag.tcl serves the band check and the tie bench. It fails, with file and line, on a cut file, a use line, an unknown layer or section and a bad rect or magscale line, and reads a file without magscale at 0.01 um a unit. ``make test`` checks every leaf/*.mag.
+     - tests/test_leaf_bands.tcl, with a case 5 nm past and one just inside each of the six band edges.
+   * - R23
+     - The fault tap_open_tie failed leak_tap_1 only because the bench printed no leakage figure, not on the tie figure that its patch named.
+     - medium
+     - The tap bench prints both tie figures and the leakage in every run, and the fault names tie_vgnd_tap_1.
+     - fault tap_open_tie, caught by spec:tie_vgnd_tap_1 with 1e18 ohm. tests/test_leak.tcl.
+   * - R24
+     - The Liberty leakage at ss_n40C_0v50 included about 2.8e-17 A (2^-55 A) on VPB that no device carries. VPB reaches the pMOS wells through the models' 50 ohm body resistors, so its source current is the small difference of large terms and keeps the solver's rounding. The leakage states read 1.4 and 2.2 times the device currents.
+     - medium
+     - The deck takes the power from the sources at 0 V, which by KCL is the same power. At ss the states are now 3.30e-5 pW (A low) and 1.09e-5 pW (A high), and at tt they move by under 0.02 %.
+     - tests/test_char_leakage.tcl, against a run with VPWR and VPB moved to 0 V. The sign-off's own leakage deck still reads the 0.5 V sources, so its two ss items stand on signoff/pending as a tool row.

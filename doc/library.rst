@@ -113,12 +113,14 @@ Corners
 Characterisation
 ----------------
 
-char/char.tcl runs one ngspice process for each cell and corner, with the models and gmin (1e-18 S) that the sign-off uses. Inputs are straight ramps, slews are measured from 20 to 80 % and delays at 50 %. Each table is 7 by 7: input slews of 2 to 1500 ns at tt and 100 ns to 150 us at ss, loads of 0.5 to 32 fF at both. Leakage is the power of every source in each input state. Internal energy is the supply energy less leakage, and less the load's CV² on a rising output, so the falling-output energy of zdg_inv_1 is negative (gate coupling returns charge to VPWR) while the sum of both edges is positive. The Verilog models in verilog/ take their specify delays from entry (1,1) of the slow corner's tables (char/specify.tcl).
+char/char.tcl runs one ngspice process for each cell and corner, with the models and gmin (1e-18 S) that the sign-off uses. Every ngspice run of the project, in char/, the benches, the balance sweep and the tests, goes through one runner (char/ngspice.tcl), which holds ngspice to one solver thread with a .spiceinit in the run folder. Inputs are straight ramps, slews are measured from 20 to 80 % and delays at 50 %. Each table is 7 by 7: input slews of 2 to 1500 ns at tt and 100 ns to 150 us at ss, loads of 0.5 to 32 fF at both.
+
+Leakage is the power of every source in each input state, the input's included. It is computed by KCL from the currents of the sources at 0 V. The sources at VDD feed the nwell through the models' 50 ohm body resistors, and their currents carry about 2.8e-17 A (2^-55 A) of solver rounding, which at ss is more than the devices draw. The sign-off's own leakage deck reads those sources, so at ss_n40C_0v50 it gives 1.4 and 2.1 times the Liberty figures, and its two items stand on signoff/pending as a tool row (design review R24). Internal energy is the supply energy less leakage, and less the load's CV² on a rising output, so the falling-output energy of zdg_inv_1 is negative (gate coupling returns charge to VPWR) while the sum of both edges is positive. The Verilog models in verilog/ take their specify delays from entry (1,1) of the slow corner's tables (char/specify.tcl).
 
 Results
 -------
 
-The figures below come from the build and sign-off run of commit d4945c1 on 2026-12-19 (``make test``), read from lib/ and the sign-off report.
+The figures below come from the build and sign-off run of 2026-12-19 that closed the repairs of design review R18 to R24 (``make test``), read from lib/ and the sign-off report.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +129,7 @@ The figures below come from the build and sign-off run of commit d4945c1 on 2026
      - tt_027C_0v50
      - ss_n40C_0v50
    * - switching threshold of zdg_inv_1 (vm_inv_1, limit ±5 %)
-     - −0.003 %
+     - −0.004 %
      - not gated
    * - A to Y rise delay, 55 ns (tt) or 3.5 us (ss) input slew, 4 fF
      - 199.9 ns
@@ -143,17 +145,17 @@ The figures below come from the build and sign-off run of commit d4945c1 on 2026
      - 2.69 fF
    * - leakage, A low and A high
      - 0.083 pW, 0.199 pW
-     - 4.7e-5 pW, 2.4e-5 pW
+     - 3.3e-5 pW, 1.1e-5 pW
    * - leak_tap_1, leak_fill_1 (limit 1 pA)
      - 0 pA, 0 pA
      - 0 pA, 0 pA
    * - tie resistance of zdg_tap_1, VGND and VPWR (limit 1000 ohm)
-     - 633.45 ohm, 255.66 ohm
-     - same, from the layout
+     - 633.453 ohm, 255.665 ohm
+     - 915 ohm, 384.5 ohm
 
 Rise is slower than fall at both corners. The balance at VDD/2 equalises the currents at half swing only, and with the full 0.5 V on the gate the pMOS carries a tenth of the nMOS current (design review R10).
 
-The tie resistance is read from the layout by benches/tie.tcl, because the extracted tap has no node for its wells. It adds the contact, the li1 strap and the mcon with the kit's typical values from the Magic technology file. A tie with no contact or no path to its rail reads 1e18 ohm, the floor that gmin sets in every simulation here, and the tap bench then gives no leakage figure, so leak_tap_1 fails as well as the tie rows.
+The tie resistance is read from the layout by benches/tie.tcl, because the extracted tap has no node for its wells. It adds the contact, the li1 strap and the mcon with the corner's values from the extract section of the Magic technology file, the typical variant at tt and the high-resistance one (hrhc) at ss. A tie with no contact or no path to its rail reads a sentinel of 1e18 ohm, which fails its row. The tap bench prints both ties and the leakage in every run.
 
 Using the library
 -----------------

@@ -1,6 +1,5 @@
-# row template of the zipdelaygen library, in um; magic internal units are 0.005 um
-
 namespace eval template {
+    # magic internal units are 0.005 um
     variable grid 0.005
 
     # row and site
