@@ -1,5 +1,5 @@
 magic
-tech gf180mcuD
+tech nokit
 magscale 1 2
 timestamp 0
 << ndiff >>
