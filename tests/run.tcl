@@ -58,6 +58,18 @@ proc child {args} {
     return [list $code [string trim $output]]
 }
 
+# a bench as signoff starts it: only the SIGNOFF_ variables given are set
+proc bench_child {variables args} {
+    set command [list env]
+    foreach name [array names ::env SIGNOFF_*] {
+        lappend command -u $name
+    }
+    dict for {name value} $variables {
+        lappend command $name=$value
+    }
+    return [child {*}$command {*}$args]
+}
+
 set pattern [expr {$argc > 0 ? [lindex $argv 0] : "test_*.tcl"}]
 set files [lsort [glob -nocomplain -directory [file join $root tests] $pattern]]
 if {[llength $files] == 0} {

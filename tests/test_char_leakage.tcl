@@ -3,9 +3,9 @@ source [file join $root char char.tcl]
 # Leakage from the characteriser's deck, against a second simulation with the
 # rails moved down by VDD, so that VPWR and VPB sit at 0 V and the power is
 # read from their currents instead of the ground side. The netlist carries
-# junction areas, because without them (as in the schematic) the junctions
-# read about 150 times the extracted cell's leakage at ss, which would hide a
-# 2^-55 A error in the sources at VDD.
+# junction areas, because without them (as in the schematic) the cell leaks
+# 150 to 1400 times the extracted cell at ss, which would hide a 2^-55 A
+# error in the sources at VDD.
 set schematic [file join $root tests cases char_inv_junctions.spice]
 set scratch [file join $root build test_char leakage]
 file delete -force $scratch

@@ -3,6 +3,7 @@ source [file join $root benches bench.tcl]
 source [file join $root char toml.tcl]
 
 set scratch [file join $root build test_leak]
+file delete -force $scratch
 file mkdir $scratch
 
 proc write_file {path text} {
@@ -15,12 +16,13 @@ proc write_file {path text} {
 
 # the slow corner's models, written as char/ writes them
 set slow [lindex [toml::get [toml::read [file join $root signoff zipdelaygen.limits.toml]] corner] 1]
+check "slow corner's header" {dict get $slow name} ss_n40C_0v50
 set slow_header [write_file [file join $scratch ss_header.spice] \
     [ngspice::header $slow gmin=1e-18 $env(PDK_ROOT)]]
 
 # the bench on a netlist of one cell, started in folder; returns exit code and output
 proc leak_run {cell netlist {header ""} {folder ""} {corner {SIGNOFF_RES typ SIGNOFF_CAP typ}}} {
-    global root scratch env
+    global root scratch
     if {$header eq ""} {
         set header [write_file [file join $scratch header.spice] ".option gmin=1e-18\n.param vdd=0.5\n"]
     }
@@ -30,16 +32,10 @@ proc leak_run {cell netlist {header ""} {folder ""} {corner {SIGNOFF_RES typ SIG
     set variables [dict merge [dict create SIGNOFF_HEADER $header \
         SIGNOFF_NETLIST [write_file [file join $scratch cell.spice] $netlist] \
         SIGNOFF_DIR $run SIGNOFF_VDD 0.5] $corner]
-    dict for {name value} $variables {
-        set env($name) $value
-    }
     set here [pwd]
     cd [expr {$folder eq "" ? $root : $folder}]
-    set result [child tclsh [file join $root benches leak.tcl] $cell]
+    set result [bench_child $variables tclsh [file join $root benches leak.tcl] $cell]
     cd $here
-    dict for {name value} $variables {
-        unset env($name)
-    }
     return $result
 }
 

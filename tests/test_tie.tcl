@@ -118,19 +118,13 @@ set tie::limit_ohm $saved_limit
 # the script takes res and cap from the environment
 proc tie_script {res cap} {
     global root cases
-    set saved [array get ::env SIGNOFF_*]
-    array unset ::env SIGNOFF_RES
-    array unset ::env SIGNOFF_CAP
-    if {$res ne "-"} {
-        set ::env(SIGNOFF_RES) $res
+    set variables [dict create SIGNOFF_RES $res SIGNOFF_CAP $cap]
+    foreach {name value} $variables {
+        if {$value eq "-"} {
+            dict unset variables $name
+        }
     }
-    if {$cap ne "-"} {
-        set ::env(SIGNOFF_CAP) $cap
-    }
-    lassign [child tclsh [file join $root benches tie.tcl] [file join $cases tie_good.mag]] status output
-    array unset ::env SIGNOFF_RES
-    array unset ::env SIGNOFF_CAP
-    array set ::env $saved
+    lassign [bench_child $variables tclsh [file join $root benches tie.tcl] [file join $cases tie_good.mag]] status output
     return [list [expr {$status != 0}] [lindex [split $output \n] 0]]
 }
 

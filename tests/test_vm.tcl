@@ -9,24 +9,15 @@ puts $channel ".option gmin=1e-18"
 puts $channel ".param vdd=0.5"
 close $channel
 
-# the bench as signoff starts it; names in unset are left out of the environment
+# the bench on the stand-ins; names in unset are left out of the environment
 proc vm_run {arguments {unset {}}} {
-    global bench scratch root env
+    global bench scratch root
     set run [file join $scratch run]
     file delete -force $run
     file mkdir $run
     set variables [dict create SIGNOFF_HEADER [file join $scratch header.spice] \
         SIGNOFF_NETLIST [file join $root tests cases vm_standin.spice] SIGNOFF_DIR $run SIGNOFF_VDD 0.5]
-    dict for {name value} $variables {
-        if {$name ni $unset} {
-            set env($name) $value
-        }
-    }
-    set result [child tclsh $bench {*}$arguments]
-    dict for {name value} $variables {
-        unset -nocomplain env($name)
-    }
-    return $result
+    return [bench_child [dict remove $variables {*}$unset] tclsh $bench {*}$arguments]
 }
 
 proc vm_figure {result name} {
