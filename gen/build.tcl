@@ -36,6 +36,16 @@ proc place_leaves {leaves} {
 }
 
 # nwell and pwell are paint, the implants are mask hints
+# wiring between leaves, drawn in the cell's own coordinates
+proc draw_wires {recipe} {
+    if {![dict exists $recipe wires]} {
+        return
+    }
+    foreach wire [dict get $recipe wires] {
+        draw_box {*}$wire
+    }
+}
+
 proc draw_bands {kind width} {
     foreach band [template::bands $kind $width] {
         lassign $band layer x0 y0 x1 y1
@@ -101,6 +111,7 @@ proc build_cell {cell recipe} {
 
     load $cell -silent
     place_leaves [dict get $recipe leaves]
+    draw_wires $recipe
     draw_bands [dict get $recipe kind] $width
     draw_rails $width
     label_ports $recipe $width

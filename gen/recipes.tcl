@@ -15,6 +15,48 @@ dict set recipes zdg_inv_1 {
     class {CORE}
 }
 
+# the enable inverter sits left of the clocked inverter; the clock nMOS gate
+# reaches the enable inverter's poly, so the enable enters at one contact
+dict set recipes zdg_clkinv_1 {
+    kind logic
+    sites 13
+    leaves {{inv 0 {A CLK Y CLKN}} {cinv 5}}
+    ports {A CLK VGND VNB VPB VPWR Y}
+    pins {
+        A {locali 4.37 1.19 input signal}
+        CLK {locali 0.23 0.85 input signal}
+        Y {locali 2.53 0.51 tristate signal}
+    }
+    wires {
+        {poly 1.77 0.84 2.30 1.02}
+        {viali 1.825 0.955 1.995 1.125}
+        {metal1 1.765 0.925 4.03 1.155}
+    }
+    class {CORE}
+}
+
+dict set recipes zdg_dcdly_1 {
+    kind logic
+    sites 18
+    leaves {{inv 0 {A E[0] Y EN0}} {cinv 5 {CLK E[0] CLKN EN0}} {inv 13}}
+    ports {A E[0] VGND VNB VPB VPWR Y}
+    pins {
+        A {locali 4.37 1.19 input signal}
+        E[0] {locali 0.23 0.85 input signal}
+        Y {locali 2.53 0.51 output signal}
+    }
+    wires {
+        {poly 1.77 0.84 2.30 1.02}
+        {viali 1.825 0.955 1.995 1.125}
+        {metal1 1.765 0.925 4.03 1.155}
+        {locali 4.305 0.955 6.125 1.125}
+        {viali 2.54 0.455 2.71 0.625}
+        {viali 7.805 0.455 7.975 0.625}
+        {metal1 2.48 0.425 8.035 0.655}
+    }
+    class {CORE}
+}
+
 dict set recipes zdg_tap_1 {
     kind tap
     sites 1
@@ -36,6 +78,7 @@ dict set recipes zdg_fill_1 {
 # leaf ports, in the order of each leaf schematic
 set leaf_ports {
     inv {A Y VPWR VGND VPB VNB}
+    cinv {A CLK CLKN Y VPWR VGND VPB VNB}
     tap {VPWR VGND}
     fill {}
 }

@@ -6,3 +6,5 @@ set sizes(length) 0.225
 set sizes(nmos_width) 0.45
 set sizes(pmos_fingers) 3
 set sizes(pmos_width) 0.515
+set sizes(cinv_pmos_width) 0.55
+set sizes(cinv_clock_fingers) 3

@@ -1,0 +1,19 @@
+* zdg_dcdly_1, written by gen/netlist.tcl from gen/recipes.tcl and the leaf schematics
+.subckt zdg_dcdly_1 A E[0] VGND VNB VPB VPWR Y
+Xinv0_N EN0 E[0] VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.45 l=0.225
+Xinv0_P1 EN0 E[0] VPWR VPB sky130_fd_pr__pfet_01v8 w=0.515 l=0.225
+Xinv0_P2 EN0 E[0] VPWR VPB sky130_fd_pr__pfet_01v8 w=0.515 l=0.225
+Xinv0_P3 EN0 E[0] VPWR VPB sky130_fd_pr__pfet_01v8 w=0.515 l=0.225
+Xcinv1_NC Y E[0] cinv1_XN VNB sky130_fd_pr__nfet_01v8_lvt w=0.45 l=0.225
+Xcinv1_NA cinv1_XN A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.45 l=0.225
+Xcinv1_PA1 cinv1_X A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.225
+Xcinv1_PA2 cinv1_X A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.225
+Xcinv1_PA3 cinv1_X A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.225
+Xcinv1_PC1 Y EN0 cinv1_X VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.225
+Xcinv1_PC2 Y EN0 cinv1_X VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.225
+Xcinv1_PC3 Y EN0 cinv1_X VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.225
+Xinv2_N Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.45 l=0.225
+Xinv2_P1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.515 l=0.225
+Xinv2_P2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.515 l=0.225
+Xinv2_P3 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.515 l=0.225
+.ends zdg_dcdly_1
