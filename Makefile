@@ -1,4 +1,4 @@
-CELLS := zdg_inv_1 zdg_tap_1 zdg_fill_1
+CELLS := zdg_inv_1 zdg_clkinv_1 zdg_dcdly_1 zdg_tap_1 zdg_fill_1
 CORNERS := tt_027C_0v50 ss_n40C_0v50
 JOBS ?= 2
 CONFIG := signoff/zipdelaygen.toml
@@ -9,7 +9,7 @@ LEAVES := $(wildcard leaf/*.mag leaf/*.spice) leaf/sizes.tcl
 GEN := tech/template.tcl gen/recipes.tcl gen/build.tcl
 CHAR := $(wildcard char/*.tcl)
 
-.PHONY: all views netlists extract lib verilog update test unit signoff balance clean
+.PHONY: all views netlists extract lib verilog update cell enables test unit signoff balance clean
 
 all: lib verilog
 
@@ -50,6 +50,15 @@ update: all netlists
 	cp $(CORNERS:%=build/lib/zipdelaygen__%.lib) lib/
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 
+# layout and committed schematic of the CELLS given, for a fault that
+# patches a leaf in both
+cell: views netlists
+	cp $(CELLS:%=build/cells/%.spice) cells/
+
+# every enable must enter its finger at exactly one poly contact
+enables: views
+	tclsh gen/enables.tcl $(CELLS)
+
 unit:
 	tclsh tests/run.tcl
 	tclsh gen/bands.tcl leaf/*.mag
@@ -58,6 +67,7 @@ signoff: all netlists
 	signoff run $(CONFIG)
 
 test: unit
+	$(MAKE) enables
 	$(MAKE) signoff
 
 balance:

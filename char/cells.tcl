@@ -9,6 +9,8 @@ set cells::supplies {
     VNB {pg_type pwell level 0}
 }
 
+# an arc's type is combinational unless stated; an output's three_state is
+# the condition under which it floats
 set cells::all {
     zdg_inv_1 {
         ports {A VGND VNB VPB VPWR Y}
@@ -16,6 +18,24 @@ set cells::all {
         outputs {Y {function "!A"}}
         arcs {{from A to Y sense negative_unate}}
         footprint zdg_inv
+    }
+    zdg_clkinv_1 {
+        ports {A CLK VGND VNB VPB VPWR Y}
+        inputs {A CLK}
+        outputs {Y {function "!A" three_state "!CLK"}}
+        arcs {
+            {from A to Y sense negative_unate}
+            {from CLK to Y sense positive_unate type three_state_enable}
+            {from CLK to Y sense negative_unate type three_state_disable}
+        }
+        footprint zdg_clkinv
+    }
+    zdg_dcdly_1 {
+        ports {A E[0] VGND VNB VPB VPWR Y}
+        inputs {A E[0]}
+        outputs {Y {function "!A"}}
+        arcs {{from A to Y sense negative_unate}}
+        footprint zdg_dcdly
     }
     zdg_tap_1 {
         ports {VGND VPWR}
@@ -35,11 +55,15 @@ set cells::all {
     }
 }
 
+set cells::arc_types {combinational three_state_enable three_state_disable}
+
 proc cells::get {name} {
     if {![dict exists $cells::all $name]} {
         error "unknown cell $name"
     }
-    return [dict get $cells::all $name]
+    set cell [dict get $cells::all $name]
+    cells::check $name $cell
+    return $cell
 }
 
 proc cells::supplies {cell} {
@@ -50,6 +74,235 @@ proc cells::supplies {cell} {
         }
     }
     return $list
+}
+
+proc cells::check {name cell} {
+    foreach key {ports inputs outputs arcs footprint} {
+        if {![dict exists $cell $key]} {
+            error "$name: no $key in its description"
+        }
+    }
+    set ports [dict get $cell ports]
+    foreach port $ports {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*(\[[0-9]+\])?$} $port]} {
+            error "$name: cannot read the port name '$port'"
+        }
+        if {[llength [lsearch -all -exact $ports $port]] > 1} {
+            error "$name: port $port is listed twice"
+        }
+    }
+    set inputs [dict get $cell inputs]
+    foreach pin $inputs {
+        if {$pin ni $ports || [dict exists $cells::supplies $pin]} {
+            error "$name: input $pin is no signal port"
+        }
+    }
+    if {[llength [dict get $cell outputs]] % 2} {
+        error "$name: cannot read its outputs"
+    }
+    dict for {pin info} [dict get $cell outputs] {
+        if {$pin ni $ports || [dict exists $cells::supplies $pin] || $pin in $inputs} {
+            error "$name: output $pin is no signal port"
+        }
+        if {[llength $info] % 2 || ![dict exists $info function]} {
+            error "$name: output $pin has no function"
+        }
+        dict for {key expression} $info {
+            if {$key ni {function three_state}} {
+                error "$name: output $pin has an unknown key $key"
+            }
+            foreach used [cells::pins_in $expression] {
+                if {$used ni $inputs} {
+                    error "$name: the $key of $pin names $used, which is no input"
+                }
+            }
+        }
+    }
+    foreach port $ports {
+        if {![dict exists $cells::supplies $port] && $port ni $inputs && ![dict exists [dict get $cell outputs] $port]} {
+            error "$name: port $port is neither an input nor an output"
+        }
+    }
+    cells::buses $ports
+
+    foreach arc [dict get $cell arcs] {
+        if {[llength $arc] % 2 || ![dict exists $arc from] || ![dict exists $arc to] || ![dict exists $arc sense]} {
+            error "$name: cannot read the arc '$arc'"
+        }
+        if {[dict get $arc from] ni $inputs} {
+            error "$name: arc from [dict get $arc from], which is no input"
+        }
+        if {![dict exists [dict get $cell outputs] [dict get $arc to]]} {
+            error "$name: arc to [dict get $arc to], which is no output"
+        }
+        if {[dict get $arc sense] ni {positive_unate negative_unate}} {
+            error "$name: arc sense [dict get $arc sense] is not positive_unate or negative_unate"
+        }
+        if {[cells::arc_type $arc] ni $cells::arc_types} {
+            error "$name: arc type [cells::arc_type $arc] is not one of $cells::arc_types"
+        }
+        cells::states $name $cell $arc
+    }
+}
+
+proc cells::arc_type {arc} {
+    if {[dict exists $arc type]} {
+        return [dict get $arc type]
+    }
+    return combinational
+}
+
+# words of a Liberty expression: pins, 0, 1, ! & * | + ^ and parentheses;
+# a space between two pins (Liberty's other AND) is refused
+proc cells::tokens {expression} {
+    set tokens {}
+    set rest $expression
+    while {[string trim $rest] ne ""} {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*(?:\[[0-9]+\])?)(.*)$} $rest -> token rest]} {
+            lappend tokens [list pin $token]
+        } elseif {[regexp {^\s*([!&*|+^()01])(.*)$} $rest -> token rest]} {
+            lappend tokens [list operator $token]
+        } else {
+            error "cannot read the expression '$expression'"
+        }
+    }
+    if {[llength $tokens] == 0} {
+        error "cannot read the expression '$expression'"
+    }
+    return $tokens
+}
+
+proc cells::pins_in {expression} {
+    set pins {}
+    foreach token [cells::tokens $expression] {
+        lassign $token kind text
+        if {$kind eq "pin" && $text ni $pins} {
+            lappend pins $text
+        }
+    }
+    return $pins
+}
+
+# 0 or 1 for levels, a dict of every pin that the expression names
+proc cells::evaluate {expression levels} {
+    set script {}
+    foreach token [cells::tokens $expression] {
+        lassign $token kind text
+        if {$kind eq "pin"} {
+            if {![dict exists $levels $text]} {
+                error "the expression '$expression' names $text, which has no level"
+            }
+            lappend script [dict get $levels $text]
+        } else {
+            lappend script [string map {& && * && | || + ||} $text]
+        }
+    }
+    if {[catch {expr [join $script " "]} value] || ![string is integer -strict $value]} {
+        error "cannot read the expression '$expression'"
+    }
+    return [expr {$value != 0}]
+}
+
+# every combination of levels of the pins, the first pin the most significant
+proc cells::combinations {pins} {
+    set list {}
+    set count [llength $pins]
+    for {set n 0} {$n < (1 << $count)} {incr n} {
+        set levels {}
+        foreach pin $pins k [lsearch -all $pins *] {
+            lappend levels $pin [expr {($n >> ($count - 1 - $k)) & 1}]
+        }
+        lappend list $levels
+    }
+    return $list
+}
+
+# Side states of an arc: the levels of the other inputs under which the arc
+# happens, and for each output edge the levels that the moving input goes
+# from and to. The function and three_state decide, and a sense that they
+# contradict stops the reading.
+proc cells::states {name cell arc} {
+    set from [dict get $arc from]
+    set to [dict get $arc to]
+    set info [dict get $cell outputs $to]
+    set function [dict get $info function]
+    set off [expr {[dict exists $info three_state] ? [dict get $info three_state] : "0"}]
+    set rising [expr {[dict get $arc sense] eq "positive_unate"}]
+    set type [cells::arc_type $arc]
+    set others [lsearch -all -inline -exact -not [dict get $cell inputs] $from]
+    if {$type ne "combinational" && $from ni [cells::pins_in $off]} {
+        error "$name: $type arc from $from, which its output's three_state does not name"
+    }
+
+    set states {}
+    foreach side [cells::combinations $others] {
+        set low [dict merge $side [list $from 0]]
+        set high [dict merge $side [list $from 1]]
+        set floats [list [cells::evaluate $off $low] [cells::evaluate $off $high]]
+        set values [list [cells::evaluate $function $low] [cells::evaluate $function $high]]
+        if {$type eq "combinational"} {
+            if {$floats ne {0 0} || [lindex $values 0] == [lindex $values 1]} {
+                continue
+            }
+            if {[lindex $values 1] != $rising} {
+                error "$name: $from to $to is [dict get $arc sense], and the function says otherwise with [cells::when $side]"
+            }
+            set moves [list rise [list [expr {!$rising}] $rising] fall [list $rising [expr {!$rising}]]]
+        } else {
+            if {[lindex $floats 0] == [lindex $floats 1]} {
+                continue
+            }
+            set enabling [expr {[lindex $floats 1] == 0}]
+            set enable_sense [expr {$type eq "three_state_enable" ? $rising : !$rising}]
+            if {$enabling != $enable_sense} {
+                error "$name: $type from $from to $to is [dict get $arc sense], and the three_state says otherwise"
+            }
+            set value [lindex $values $enabling]
+            set edge [expr {$value ? "rise" : "fall"}]
+            if {$type eq "three_state_enable"} {
+                set moves [list $edge [list [expr {!$enabling}] $enabling]]
+            } else {
+                set moves [list [expr {$value ? "fall" : "rise"}] [list $enabling [expr {!$enabling}]]]
+            }
+        }
+        lappend states [dict create levels $side moves $moves]
+    }
+    if {[llength $states] == 0} {
+        error "$name: $from never moves $to"
+    }
+    return $states
+}
+
+# Liberty's when for levels, as !A&CLK
+proc cells::when {levels} {
+    set terms {}
+    dict for {pin level} $levels {
+        lappend terms [expr {$level ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+# bus name and its bits in port order, for ports such as E[0]; the bits of
+# a bus must follow each other
+proc cells::buses {ports} {
+    set buses [dict create]
+    foreach port $ports {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\[([0-9]+)\]$} $port -> bus bit]} {
+            dict lappend buses $bus $bit
+        }
+    }
+    dict for {bus bits} $buses {
+        set step [expr {[llength $bits] > 1 ? [lindex $bits 1] - [lindex $bits 0] : 1}]
+        foreach bit $bits k [lsearch -all $bits *] {
+            if {abs($step) != 1 || $bit != [lindex $bits 0] + $k * $step} {
+                error "the bits of bus $bus do not follow each other: $bits"
+            }
+        }
+        if {$bus in $ports} {
+            error "port $bus is also a bus"
+        }
+    }
+    return $buses
 }
 
 # width and height from the SIZE line of a LEF macro

@@ -9,22 +9,28 @@ namespace eval char {}
 set char::row_height 2.38
 
 # slews in ns (20 to 80 %), loads in fF; settle is the time in ns per fF of
-# load, by output edge, after which the output must have reached its rail
+# load, by output edge, after which the output must have reached its rail;
+# pull in ohms takes a disabled output towards the other rail
 set char::grids {
     tt_027C_0v50 {
         slews {2 6 18 55 160 500 1500}
         loads {0.5 1 2 4 8 16 32}
         settle {rise 250 fall 30}
+        pull 1e9
     }
     ss_n40C_0v50 {
         slews {100 300 1000 3500 12000 45000 150000}
         loads {0.5 1 2 4 8 16 32}
         settle {rise 25000 fall 1000}
+        pull 1e11
     }
 }
 
 # time steps per window
 set char::steps 2000
+
+# an element that stands for no connection: a switch that is off, a pull resistor not in use
+set char::open 1e20
 
 proc char::usage {} {
     error "usage: tclsh char/char.tcl --netlists DIR|PATTERN --config TOML --limits TOML\
@@ -43,19 +49,134 @@ proc char::value {value} {
     return [format %.6g $value]
 }
 
-# deck of one cell at one corner: every table point, then every leakage state
+# a port as a node of the deck; E[0] becomes e_0
+proc char::node {port} {
+    return [string trim [regsub -all {[^a-z0-9_]+} [string tolower $port] _] _]
+}
+
+proc char::middle {grid} {
+    return [list [expr {[llength [dict get $grid slews]] / 2}] [expr {[llength [dict get $grid loads]] / 2}]]
+}
+
+# Transient runs of one cell at one corner, each moving at most one input
+# with the others held. Beside the table points of every arc and side state,
+# input runs give the capacitance of a pin that no arc moves, and off runs
+# that of a three-state output with its driver off.
+proc char::plan {name cell corner} {
+    set grid [char::grid $corner]
+    set inputs [dict get $cell inputs]
+    set outputs [dict keys [dict get $cell outputs]]
+    if {[llength $outputs] != 1} {
+        error "$name: only cells of one output are characterised so far"
+    }
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    set middle [char::middle $grid]
+    set settle [dict get $grid settle]
+    set longest [expr {max([dict get $settle rise], [dict get $settle fall]) * 1e-9}]
+
+    set runs {}
+    set moved {}
+    foreach arc [dict get $cell arcs] k [lsearch -all [dict get $cell arcs] *] {
+        set type [cells::arc_type $arc]
+        lappend moved [dict get $arc from]
+        set side [cells::states $name $cell $arc]
+        foreach state $side s [lsearch -all $side *] {
+            dict for {edge levels} [dict get $state moves] {
+                lassign $levels before after
+                foreach slew $slews i [lsearch -all $slews *] {
+                    foreach load $loads j [lsearch -all $loads *] {
+                        set ramp [expr {$slew / 0.6 * 1e-9}]
+                        if {$type eq "three_state_disable"} {
+                            set window [expr {2 * $ramp + ($longest + 0.3 * [dict get $grid pull] * 1e-15) * ($load + 2)}]
+                        } else {
+                            set window [expr {2 * $ramp + [dict get $settle $edge] * ($load + 2) * 1e-9}]
+                        }
+                        lappend runs [dict create tag a${k}s${s}_${edge}_${i}_$j kind $type arc $k state $s \
+                            edge $edge point ${i}_$j middle [expr {[list $i $j] eq $middle}] slew $slew load $load \
+                            window $window pin [dict get $arc from] before $before after $after \
+                            levels [dict get $state levels]]
+                    }
+                }
+            }
+        }
+    }
+
+    set slew [lindex $slews [lindex $middle 0]]
+    set load [lindex $loads [lindex $middle 1]]
+    set ramp [expr {$slew / 0.6 * 1e-9}]
+    foreach pin $inputs n [lsearch -all $inputs *] {
+        if {$pin in $moved} {
+            continue
+        }
+        set others [lsearch -all -inline -exact -not $inputs $pin]
+        set sides [lsort -unique [list [lmap other $others {list $other 0}] [lmap other $others {list $other 1}]]]
+        foreach side $sides s [lsearch -all $sides *] {
+            foreach edge {rise fall} {
+                lassign [expr {$edge eq "rise" ? {0 1} : {1 0}}] before after
+                lappend runs [dict create tag c${n}s${s}_$edge kind input edge $edge middle 1 slew $slew \
+                    load $load window [expr {2 * $ramp + $longest * ($load + 2)}] pin $pin \
+                    before $before after $after levels [concat {*}$side]]
+            }
+        }
+    }
+
+    set output [lindex $outputs 0]
+    if {[dict exists $cell outputs $output three_state]} {
+        set floating {}
+        foreach levels [cells::combinations $inputs] {
+            if {[cells::evaluate [dict get $cell outputs $output three_state] $levels]} {
+                lappend floating $levels
+            }
+        }
+        if {[llength $floating] == 0} {
+            error "$name: the three_state of $output never holds"
+        }
+        foreach levels $floating s [lsearch -all $floating *] {
+            foreach edge {rise fall} {
+                lappend runs [dict create tag o${s}_$edge kind off edge $edge middle 1 slew $slew load 0 \
+                    window [expr {3 * $ramp}] pin {} levels $levels]
+            }
+        }
+    }
+
+    set names {}
+    foreach run $runs {
+        set tag [dict get $run tag]
+        switch [dict get $run kind] {
+            combinational {
+                lappend names delay_$tag slew_$tag charge_$tag final_$tag
+            }
+            three_state_enable {
+                lappend names delay_$tag slew_$tag final_$tag
+            }
+            three_state_disable {
+                lappend names delay_$tag
+            }
+            off {
+                lappend names off_$tag
+            }
+        }
+        if {[dict get $run kind] ne "off" && [dict get $run middle]} {
+            lappend names input_$tag
+        }
+    }
+    set leakage [cells::combinations $inputs]
+    foreach levels $leakage n [lsearch -all $leakage *] {
+        lappend names leakage_$n
+    }
+    return [dict create output $output runs $runs names $names leakage $leakage]
+}
+
+# deck of one cell at one corner: every run in a control loop, then every leakage state
 proc char::deck {name cell corner header netlist folder} {
     set grid [char::grid $corner]
     set vdd [dict get $corner vdd]
+    set plan [char::plan $name $cell $corner]
     set inputs [dict get $cell inputs]
-    if {[llength $inputs] != 1} {
-        error "$name: only cells of one input are characterised so far"
-    }
-    set input [lindex $inputs 0]
-    set arc [lindex [dict get $cell arcs] 0]
-    set output [dict get $arc to]
-    set in [string tolower $input]
-    set out [string tolower $output]
+    set output [dict get $plan output]
+    set out [char::node $output]
+    set three_state [dict exists $cell outputs $output three_state]
 
     # every supply port has a source of its own, so that the power of each is known
     set nodes {}
@@ -66,7 +187,7 @@ proc char::deck {name cell corner header netlist folder} {
         if {$port ni [dict get $cell ports]} {
             error "$netlist: port $port of $name is not in its cell description"
         }
-        set node [string tolower $port]
+        set node [char::node $port]
         lappend nodes $node
         if {[dict exists $cells::supplies $port]} {
             set high [expr {[dict get $cells::supplies $port level] eq "vdd"}]
@@ -87,61 +208,123 @@ proc char::deck {name cell corner header netlist folder} {
     lappend lines ".include [file normalize $netlist]"
     lappend lines {*}$sources
     lappend lines "xdut $nodes $name"
-    lappend lines "va $in 0 dc 0 pwl(0 0 1e-9 0)"
+    foreach pin $inputs {
+        lappend lines "v[char::node $pin] [char::node $pin] 0 dc 0 pwl(0 0 1e-9 0)"
+    }
     lappend lines "cl $out 0 1e-15"
+
+    # A three-state output is held at a level through a switch (enable runs,
+    # off runs) or pulled through a resistor (disable runs). Both stay in the
+    # deck, open, for the other runs.
+    if {$three_state} {
+        lappend lines "vpre pre 0 dc 0 pwl(0 0 1e-9 0)"
+        lappend lines "vhold hold 0 dc 0 pwl(0 0 1e-9 0)"
+        lappend lines "shold $out pre hold 0 hold"
+        lappend lines ".model hold sw vt=0.5 vh=0 ron=1000 roff=$char::open"
+        lappend lines "rpull $out rail $char::open"
+        lappend lines "vrail rail 0 dc 0"
+    }
     lappend lines ".control"
 
-    set names {}
-    set windows [dict create]
-    set slews [dict get $grid slews]
-    set loads [dict get $grid loads]
-    set middle [list [expr {[llength $slews] / 2}] [expr {[llength $loads] / 2}]]
     set half [expr {0.5 * $vdd}]
-    set falling [expr {[dict get $arc sense] eq "negative_unate"}]
-    foreach slew $slews i [lsearch -all $slews *] {
-        foreach load $loads j [lsearch -all $loads *] {
-            set point ${i}_$j
-            set ramp [expr {$slew / 0.6 * 1e-9}]
-            foreach edge {rise fall} {
-                set window [expr {2 * $ramp + [dict get $grid settle $edge] * ($load + 2) * 1e-9}]
-                set step [expr {$window / $char::steps}]
-                set from [expr {($edge eq "fall") == $falling ? 0 : $vdd}]
-                set to [expr {$vdd - $from}]
-                set inedge [expr {$from == 0 ? "rise" : "fall"}]
-                set start [expr {($edge eq "rise" ? 0.2 : 0.8) * $vdd}]
-                set stop [expr {($edge eq "rise" ? 0.8 : 0.2) * $vdd}]
-                dict set windows $edge,$point $window
-
-                lappend lines "alter cl [char::value [expr {$load * 1e-15}]]"
-                lappend lines "alter @va\[dc\] = $from"
-                lappend lines "alter @va\[pwl\] = \[ 0 $from [char::value $ramp] $from\
-                    [char::value [expr {2 * $ramp}]] $to [char::value $window] $to \]"
-                lappend lines "tran [char::value $step] [char::value $window] 0 [char::value $step]"
-                lappend lines "let supply_current = $supply_current"
-                lappend lines "meas tran delay_${edge}_$point trig v($in) val=$half $inedge=1 targ v($out) val=$half $edge=1"
-                lappend lines "meas tran slew_${edge}_$point trig v($out) val=$start $edge=1 targ v($out) val=$stop $edge=1"
-                lappend lines "meas tran charge_${edge}_$point integ supply_current from=0 to=[char::value $window]"
-                lappend lines "meas tran final_${edge}_$point find v($out) at=[char::value [expr {$window - $step}]]"
-                lappend names delay_${edge}_$point slew_${edge}_$point charge_${edge}_$point final_${edge}_$point
-                if {[list $i $j] eq $middle} {
-                    lappend lines "meas tran input_$inedge integ i(va) from=0 to=[char::value $window]"
-                    lappend names input_$inedge
+    foreach run [dict get $plan runs] {
+        dict with run {}
+        set ramp [expr {$slew / 0.6 * 1e-9}]
+        set step [expr {$window / $char::steps}]
+        set end [char::value $window]
+        lappend lines "alter cl [char::value [expr {$load * 1e-15}]]"
+        foreach input $inputs {
+            set node [char::node $input]
+            if {$input eq $pin} {
+                set from [expr {$before * $vdd}]
+                set to [expr {$after * $vdd}]
+                lappend lines "alter @v$node\[dc\] = $from"
+                lappend lines "alter @v$node\[pwl\] = \[ 0 $from [char::value $ramp] $from\
+                    [char::value [expr {2 * $ramp}]] $to $end $to \]"
+            } else {
+                set level [expr {[dict get $levels $input] * $vdd}]
+                lappend lines "alter @v$node\[dc\] = $level"
+                lappend lines "alter @v$node\[pwl\] = \[ 0 $level $end $level \]"
+            }
+        }
+        if {$three_state} {
+            set pre "0 0 $end 0"
+            set hold "0 0 $end 0"
+            set pull $char::open
+            set rail 0
+            set other [expr {$edge eq "rise" ? 0 : $vdd}]
+            switch $kind {
+                three_state_enable {
+                    # held at the other rail, let go before the enable edge
+                    set pre "0 $other $end $other"
+                    set hold "0 1 [char::value [expr {0.2 * $ramp}]] 1 [char::value [expr {0.45 * $ramp}]] 0 $end 0"
+                }
+                three_state_disable {
+                    set pull [dict get $grid pull]
+                    set rail [expr {$vdd - $other}]
+                }
+                off {
+                    set pre "0 $other [char::value $ramp] $other [char::value [expr {2 * $ramp}]] [expr {$vdd - $other}] $end [expr {$vdd - $other}]"
+                    set hold "0 1 $end 1"
                 }
             }
+            lappend lines "alter @vpre\[dc\] = [lindex $pre 1]" "alter @vpre\[pwl\] = \[ $pre \]"
+            lappend lines "alter @vhold\[dc\] = [lindex $hold 1]" "alter @vhold\[pwl\] = \[ $hold \]"
+            lappend lines "alter rpull = $pull" "alter @vrail\[dc\] = $rail"
+        }
+        lappend lines "tran [char::value $step] $end 0 [char::value $step]"
+
+        if {$kind ne "off"} {
+            set in [char::node $pin]
+            set inedge [expr {$after ? "rise" : "fall"}]
+        }
+        set start [expr {($edge eq "rise" ? 0.2 : 0.8) * $vdd}]
+        set stop [expr {($edge eq "rise" ? 0.8 : 0.2) * $vdd}]
+        switch $kind {
+            combinational - three_state_enable {
+                lappend lines "meas tran delay_$tag trig v($in) val=$half $inedge=1 targ v($out) val=$half $edge=1"
+                lappend lines "meas tran slew_$tag trig v($out) val=$start $edge=1 targ v($out) val=$stop $edge=1"
+                lappend lines "meas tran final_$tag find v($out) at=[char::value [expr {$window - $step}]]"
+                if {$kind eq "combinational"} {
+                    lappend lines "let supply_current = $supply_current"
+                    lappend lines "meas tran charge_$tag integ supply_current from=0 to=$end"
+                }
+            }
+            three_state_disable {
+                # disable delay: 50 % of the input to the output 10 % of vdd off the rail that it leaves
+                set away [expr {($edge eq "rise" ? 0.1 : 0.9) * $vdd}]
+                lappend lines "meas tran delay_$tag trig v($in) val=$half $inedge=1 targ v($out) val=$away $edge=1"
+            }
+            off {
+                lappend lines "meas tran off_$tag integ i(vpre) from=0 to=$end"
+            }
+        }
+        if {$kind ne "off" && $middle} {
+            lappend lines "meas tran input_$tag integ i(v$in) from=0 to=$end"
         }
     }
 
-    # Leakage is the power of every source, the input's gate leakage included,
+    # Leakage is the power of every source, the inputs' gate leakage included,
     # written by KCL in the currents of the sources at 0 V. The sources at VDD
     # feed the wells through the models' 50 ohm body resistors and read about
     # 2^-55 A of solver rounding, more than the devices draw at ss.
-    foreach level {0 1} {
-        set vin [expr {$level * $vdd}]
-        lappend lines "alter @va\[dc\] = $vin"
+    if {$three_state} {
+        lappend lines "alter @vhold\[dc\] = 0" "alter @vpre\[dc\] = 0" "alter rpull = $char::open" "alter @vrail\[dc\] = 0"
+    }
+    foreach levels [dict get $plan leakage] n [lsearch -all [dict get $plan leakage] *] {
+        set terms {}
+        dict for {input level} $levels {
+            set node [char::node $input]
+            set level [expr {$level * $vdd}]
+            lappend lines "alter @v$node\[dc\] = $level"
+            lappend terms "i(v$node) * ([expr {$level - $vdd}])"
+        }
+        if {$three_state} {
+            lappend terms "i(vpre) * (-$vdd)" "i(vrail) * (-$vdd)"
+        }
         lappend lines "op"
-        lappend lines "let leakage_$level = -([join $returned { + }]) * $vdd + i(va) * ([expr {$vin - $vdd}])"
-        lappend lines "print leakage_$level"
-        lappend names leakage_$level
+        lappend lines "let leakage_$n = -([join $returned { + }]) * $vdd + [join $terms { + }]"
+        lappend lines "print leakage_$n"
     }
     lappend lines ".endc" ".end"
 
@@ -150,7 +333,35 @@ proc char::deck {name cell corner header netlist folder} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
-    return [dict create deck $path names $names windows $windows]
+    return [dict merge $plan [dict create deck $path]]
+}
+
+# Of several side states of one edge, the one whose delay is greatest at the
+# middle point; every other state must be faster at every point, so that its
+# table serves as the arc without a when. candidates holds label and rows.
+proc char::slowest {title edge middle candidates} {
+    lassign $middle i j
+    set slowest [lindex $candidates 0]
+    foreach {label rows} $candidates {
+        if {[lindex $rows $i $j] > [lindex [dict get $candidates $slowest] $i $j]} {
+            set slowest $label
+        }
+    }
+    set bound [dict get $candidates $slowest]
+    foreach {label rows} $candidates {
+        if {$label eq $slowest} {
+            continue
+        }
+        foreach row $rows limits $bound i [lsearch -all $rows *] {
+            foreach value $row limit $limits j [lsearch -all $row *] {
+                if {$value >= $limit} {
+                    error "$title: cell_$edge with $label is [char::value $value] ns at point ${i}_$j,\
+                        not faster than [char::value $limit] ns with $slowest, the slowest state at the middle point"
+                }
+            }
+        }
+    }
+    return $slowest
 }
 
 # liberty figures of one cell at one corner from its deck's output
@@ -159,70 +370,134 @@ proc char::figures {name cell corner job} {
     set vdd [dict get $corner vdd]
     set deck [dict get $job deck]
     set values [ngspice::measurements [file rootname $deck].log [dict get $job names]]
-    set arc [lindex [dict get $cell arcs] 0]
-    set input [lindex [dict get $cell inputs] 0]
+    set inputs [dict get $cell inputs]
+    set output [dict get $job output]
+    set title "$name at [dict get $corner name]"
 
     set leakage [dict create]
-    foreach level {0 1} {
-        set power [expr {-[dict get $values leakage_$level] * 1e12}]
+    set states {}
+    foreach levels [dict get $job leakage] n [lsearch -all [dict get $job leakage] *] {
+        set power [expr {-[dict get $values leakage_$n] * 1e12}]
         if {$power <= 0} {
-            error "leakage of $name with $input = $level is $power pW in deck $deck"
+            set text [join [lmap {pin level} $levels {string cat "$pin = $level"}] ", "]
+            error "leakage of $name with $text is $power pW in deck $deck"
         }
-        dict set leakage $level $power
+        dict set leakage [dict values $levels] $power
+        lappend states [cells::when $levels] $power
     }
 
-    set tables [dict create]
+    # every figure of every run, by arc, state, edge, quantity and point
+    set rise_capacitance [dict create]
+    set fall_capacitance [dict create]
+    set off {rise {} fall {}}
+    set found [dict create]
+    foreach run [dict get $job runs] {
+        dict with run {}
+        if {$kind ne "off" && $middle} {
+            set charge [dict get $values input_$tag]
+            if {$after} {
+                dict lappend rise_capacitance $pin [expr {-$charge / $vdd * 1e15}]
+            } else {
+                dict lappend fall_capacitance $pin [expr {$charge / $vdd * 1e15}]
+            }
+        }
+        if {$kind eq "off"} {
+            set charge [dict get $values off_$tag]
+            dict lappend off $edge [expr {($edge eq "rise" ? -$charge : $charge) / $vdd * 1e15}]
+        }
+        if {$kind ni {combinational three_state_enable three_state_disable}} {
+            continue
+        }
+        set key [list $arc $state $edge]
+        dict set found $key delay $point [expr {[dict get $values delay_$tag] * 1e9}]
+        if {$kind eq "three_state_disable"} {
+            continue
+        }
+        set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
+        set final [dict get $values final_$tag]
+        if {abs($final - $rail) > 0.02 * $vdd} {
+            error "$name: output $edge not settled at the end of its window ($final V) at point $point of run $tag in deck $deck"
+        }
+        dict set found $key slew $point [expr {[dict get $values slew_$tag] * 1e9}]
+        if {$kind eq "combinational"} {
+            set after_levels [lmap input $inputs {expr {$input eq $pin ? $after : [dict get $levels $input]}}]
+            set energy [expr {-[dict get $values charge_$tag] * $vdd - [dict get $leakage $after_levels] * 1e-12 * $window}]
+            if {$edge eq "rise"} {
+                set energy [expr {$energy - $load * 1e-15 * $vdd * $vdd}]
+            }
+            dict set found $key energy $point [expr {$energy * 1e15}]
+        }
+    }
+
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
-    foreach edge {rise fall} {
-        set after [expr {($edge eq "fall") == ([dict get $arc sense] eq "negative_unate")}]
-        set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
-        foreach table {delay slew energy} {
+    set tables [dict create]
+    dict for {key quantities} $found {
+        dict for {quantity points} $quantities {
             set rows {}
             foreach i [lsearch -all $slews *] {
-                set row {}
-                foreach j [lsearch -all $loads *] {
-                    set point ${i}_$j
-                    set final [dict get $values final_${edge}_$point]
-                    if {abs($final - $rail) > 0.02 * $vdd} {
-                        error "$name: output $edge not settled at the end of its window ($final V) at point $point of deck $deck"
-                    }
-                    set window [dict get $job windows $edge,$point]
-                    set load [lindex $loads $j]
-                    switch $table {
-                        delay {
-                            lappend row [expr {[dict get $values delay_${edge}_$point] * 1e9}]
-                        }
-                        slew {
-                            lappend row [expr {[dict get $values slew_${edge}_$point] * 1e9}]
-                        }
-                        energy {
-                            set energy [expr {-[dict get $values charge_${edge}_$point] * $vdd \
-                                - [dict get $leakage $after] * 1e-12 * $window}]
-                            if {$edge eq "rise"} {
-                                set energy [expr {$energy - $load * 1e-15 * $vdd * $vdd}]
-                            }
-                            lappend row [expr {$energy * 1e15}]
-                        }
-                    }
-                }
-                lappend rows $row
+                lappend rows [lmap j [lsearch -all $loads *] {dict get $points ${i}_$j}]
             }
-            dict set tables $edge $table $rows
+            dict set tables $key $quantity $rows
         }
     }
 
-    set input_in [expr {-[dict get $values input_rise] / $vdd * 1e15}]
-    set input_out [expr {[dict get $values input_fall] / $vdd * 1e15}]
-    set when [dict create 0 "!$input" 1 $input]
-    set arcs [list [dict create from [dict get $arc from] to [dict get $arc to] sense [dict get $arc sense] \
-        cell_rise [dict get $tables rise delay] rise_transition [dict get $tables rise slew] \
-        cell_fall [dict get $tables fall delay] fall_transition [dict get $tables fall slew] \
-        rise_power [dict get $tables rise energy] fall_power [dict get $tables fall energy]]]
-    return [dict create \
-        leakage [list [dict get $when 0] [dict get $leakage 0] [dict get $when 1] [dict get $leakage 1]] \
-        inputs [list $input [dict create rise_capacitance $input_in fall_capacitance $input_out]] \
-        timing $arcs]
+    set arcs {}
+    foreach arc [dict get $cell arcs] k [lsearch -all [dict get $cell arcs] *] {
+        set type [cells::arc_type $arc]
+        set side [cells::states $name $cell $arc]
+        set base [dict create from [dict get $arc from] to [dict get $arc to] sense [dict get $arc sense] type $type]
+        set whens [expr {$type eq "combinational" && [llength $side] > 1}]
+        set default $base
+        foreach edge {rise fall} {
+            set candidates {}
+            foreach state $side s [lsearch -all $side *] {
+                if {[dict exists $tables [list $k $s $edge]]} {
+                    lappend candidates [cells::when [dict get $state levels]] [dict get $tables [list $k $s $edge] delay]
+                }
+            }
+            set label [char::slowest "$title, [dict get $arc from] to [dict get $arc to] ($type)" \
+                $edge [char::middle $grid] $candidates]
+            set s [lsearch -exact [lmap state $side {cells::when [dict get $state levels]}] $label]
+            dict for {quantity rows} [dict get $tables [list $k $s $edge]] {
+                if {$quantity ne "energy" || !$whens} {
+                    dict set default [char::table_name $quantity $edge] $rows
+                }
+            }
+        }
+        lappend arcs $default
+        if {$whens} {
+            foreach state $side s [lsearch -all $side *] {
+                set conditional [dict merge $base [dict create when [cells::when [dict get $state levels]]]]
+                foreach edge {rise fall} {
+                    dict for {quantity rows} [dict get $tables [list $k $s $edge]] {
+                        dict set conditional [char::table_name $quantity $edge] $rows
+                    }
+                }
+                lappend arcs $conditional
+            }
+        }
+    }
+
+    set pins {}
+    foreach pin $inputs {
+        if {![dict exists $rise_capacitance $pin] || ![dict exists $fall_capacitance $pin]} {
+            error "$name: no capacitance of input $pin is measured"
+        }
+        lappend pins $pin [dict create rise_capacitance [tcl::mathfunc::max {*}[dict get $rise_capacitance $pin]] \
+            fall_capacitance [tcl::mathfunc::max {*}[dict get $fall_capacitance $pin]]]
+    }
+    set outputs [dict get $cell outputs]
+    if {[dict exists $outputs $output three_state]} {
+        foreach edge {rise fall} {
+            dict set outputs $output ${edge}_capacitance [tcl::mathfunc::max {*}[dict get $off $edge]]
+        }
+    }
+    return [dict create leakage $states inputs $pins outputs $outputs timing $arcs]
+}
+
+proc char::table_name {quantity edge} {
+    return [format [dict get {delay cell_%s slew %s_transition energy %s_power} $quantity] $edge]
 }
 
 # a folder of CELL.spice, or a path with {cell} in it
@@ -349,7 +624,6 @@ proc char::main {arguments} {
                 supplies [cells::supplies $cell] leakage {} inputs {} outputs {} timing {}]
             if {![dict exists $cell physical]} {
                 set entry [dict merge $entry [char::figures $name $cell $corner [dict get $jobs $name $corner_name]]]
-                dict set entry outputs [dict get $cell outputs]
             }
             lappend entries $entry
         }

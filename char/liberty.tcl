@@ -92,6 +92,24 @@ proc liberty::write {path source library corner grid cells} {
         lappend out "    \}"
     }
 
+    set types {}
+    foreach cell $cells {
+        dict for {bus bits} [cells::buses [dict keys [dict get $cell inputs]]] {
+            lappend types [liberty::bus_type $bits]
+        }
+    }
+    foreach type [lsort -unique $types] {
+        lassign $type name from to
+        lappend out "    type (\"$name\") \{"
+        lappend out "        base_type : \"array\";"
+        lappend out "        data_type : \"bit\";"
+        lappend out "        bit_width : [expr {abs($from - $to) + 1}];"
+        lappend out "        bit_from : $from;"
+        lappend out "        bit_to : $to;"
+        lappend out "        downto : [expr {$from > $to ? "true" : "false"}];"
+        lappend out "    \}"
+    }
+
     foreach cell $cells {
         lappend out ""
         lappend out [liberty::cell $cell $size [dict get $grid slews] [dict get $grid loads]]
@@ -101,6 +119,11 @@ proc liberty::write {path source library corner grid cells} {
     set channel [open $path w]
     puts $channel [join $out \n]
     close $channel
+}
+
+# name, first and last bit of a bus type
+proc liberty::bus_type {bits} {
+    return [list bus_[lindex $bits 0]_[lindex $bits end] [lindex $bits 0] [lindex $bits end]]
 }
 
 proc liberty::cell {cell size slews loads} {
@@ -139,24 +162,42 @@ proc liberty::cell {cell size slews loads} {
         lappend out "        \}"
     }
 
-    foreach {pin info} [dict get $cell inputs] {
-        set rise [dict get $info rise_capacitance]
-        set fall [dict get $info fall_capacitance]
-        lappend out "        pin (\"$pin\") \{"
-        lappend out "            direction : \"input\";"
-        lappend out "            capacitance : [liberty::number [expr {($rise + $fall) / 2.0}]];"
-        lappend out "            rise_capacitance : [liberty::number $rise];"
-        lappend out "            fall_capacitance : [liberty::number $fall];"
-        lappend out "            max_transition : [liberty::number [lindex $slews end]];"
-        lappend out "            related_power_pin : \"VPWR\";"
-        lappend out "            related_ground_pin : \"VGND\";"
-        lappend out "        \}"
+    # bits of a bus go inside it, where its first bit stands
+    set inputs [dict get $cell inputs]
+    set buses [cells::buses [dict keys $inputs]]
+    set written {}
+    foreach {pin info} $inputs {
+        if {![regexp {^(.*)\[[0-9]+\]$} $pin -> bus]} {
+            lappend out [liberty::input_pin 8 $pin $info $slews]
+        } elseif {$bus ni $written} {
+            lappend written $bus
+            lappend out "        bus (\"$bus\") \{"
+            lappend out "            bus_type : \"[lindex [liberty::bus_type [dict get $buses $bus]] 0]\";"
+            lappend out "            direction : \"input\";"
+            foreach bit [dict get $buses $bus] {
+                lappend out [liberty::input_pin 12 $bus\[$bit\] [dict get $inputs $bus\[$bit\]] $slews]
+            }
+            lappend out "        \}"
+        }
     }
 
     foreach {pin info} [dict get $cell outputs] {
         lappend out "        pin (\"$pin\") \{"
         lappend out "            direction : \"output\";"
         lappend out "            function : \"([dict get $info function])\";"
+        if {[dict exists $info three_state]} {
+            foreach edge {rise fall} {
+                if {![dict exists $info ${edge}_capacitance]} {
+                    error "[dict get $cell name]: the three-state output $pin has no ${edge}_capacitance with its driver off"
+                }
+            }
+            set rise [dict get $info rise_capacitance]
+            set fall [dict get $info fall_capacitance]
+            lappend out "            three_state : \"([dict get $info three_state])\";"
+            lappend out "            capacitance : [liberty::number [expr {($rise + $fall) / 2.0}]];"
+            lappend out "            rise_capacitance : [liberty::number $rise];"
+            lappend out "            fall_capacitance : [liberty::number $fall];"
+        }
         lappend out "            max_capacitance : [liberty::number [lindex $loads end]];"
         lappend out "            power_down_function : \"(!VPWR + VGND)\";"
         lappend out "            related_power_pin : \"VPWR\";"
@@ -165,24 +206,61 @@ proc liberty::cell {cell size slews loads} {
             if {[dict get $arc to] ne $pin} {
                 continue
             }
+            set type [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]
+            set when {}
+            if {[dict exists $arc when]} {
+                set when [list "                when : \"[dict get $arc when]\";"]
+            }
             lappend out "            timing () \{"
             lappend out "                related_pin : \"[dict get $arc from]\";"
             lappend out "                timing_sense : \"[dict get $arc sense]\";"
-            lappend out "                timing_type : \"combinational\";"
-            foreach name {cell_rise rise_transition cell_fall fall_transition} {
+            lappend out "                timing_type : \"$type\";"
+            lappend out {*}$when
+            set names {cell_rise rise_transition cell_fall fall_transition}
+            if {$type eq "three_state_disable"} {
+                set names {cell_rise cell_fall}
+            }
+            foreach name $names {
                 lappend out [liberty::table 16 $name delay_$size $slews $loads [dict get $arc $name]]
             }
-            lappend out "            \}"
-            lappend out "            internal_power () \{"
-            lappend out "                related_pin : \"[dict get $arc from]\";"
-            foreach name {rise_power fall_power} {
-                lappend out [liberty::table 16 $name energy_$size $slews $loads [dict get $arc $name]]
+
+            # OpenSTA wants transitions on a disable arc too; an output that
+            # goes to z makes no edge of its own, so they are zero
+            if {$type eq "three_state_disable"} {
+                foreach name {rise_transition fall_transition} {
+                    lappend out "                $name (\"scalar\") \{" "                    values(\"0\");" "                \}"
+                }
             }
             lappend out "            \}"
+            if {[dict exists $arc rise_power] || [dict exists $arc fall_power]} {
+                lappend out "            internal_power () \{"
+                lappend out "                related_pin : \"[dict get $arc from]\";"
+                lappend out {*}$when
+                foreach name {rise_power fall_power} {
+                    lappend out [liberty::table 16 $name energy_$size $slews $loads [dict get $arc $name]]
+                }
+                lappend out "            \}"
+            }
         }
         lappend out "        \}"
     }
     lappend out "    \}"
+    return [join $out \n]
+}
+
+proc liberty::input_pin {indent pin info slews} {
+    set pad [string repeat " " $indent]
+    set rise [dict get $info rise_capacitance]
+    set fall [dict get $info fall_capacitance]
+    set out [list "${pad}pin (\"$pin\") \{"]
+    lappend out "$pad    direction : \"input\";"
+    lappend out "$pad    capacitance : [liberty::number [expr {($rise + $fall) / 2.0}]];"
+    lappend out "$pad    rise_capacitance : [liberty::number $rise];"
+    lappend out "$pad    fall_capacitance : [liberty::number $fall];"
+    lappend out "$pad    max_transition : [liberty::number [lindex $slews end]];"
+    lappend out "$pad    related_power_pin : \"VPWR\";"
+    lappend out "$pad    related_ground_pin : \"VGND\";"
+    lappend out "$pad\}"
     return [join $out \n]
 }
 

@@ -13,25 +13,33 @@ proc specify::cell_group {library name} {
     return [lindex $found 0]
 }
 
-# timing groups of a cell as {pin related sense group}
+# timing groups of a cell as {pin related sense type group}; a group with a
+# when is left out, since the one without it is the slowest side state
 proc specify::arcs {cell} {
     set list {}
     foreach pin [liberty::groups [lindex $cell 3] pin] {
         foreach timing [liberty::groups [lindex $pin 3] timing] {
-            lappend list [list [lindex $pin 2 0] [liberty::attribute [lindex $timing 3] related_pin] \
-                [liberty::attribute [lindex $timing 3] timing_sense] $timing]
+            set items [lindex $timing 3]
+            if {![catch {liberty::attribute $items when}]} {
+                continue
+            }
+            if {[catch {liberty::attribute $items timing_type} type]} {
+                set type combinational
+            }
+            lappend list [list [lindex $pin 2 0] [liberty::attribute $items related_pin] \
+                [liberty::attribute $items timing_sense] $type $timing]
         }
     }
     return $list
 }
 
 # entry (1, 1), the smallest slew and load, from the library where it is greatest: the slow corner
-proc specify::pick {libraries name pin related table} {
+proc specify::pick {libraries name pin related table {type combinational}} {
     set greatest {}
     foreach library $libraries {
         foreach arc [specify::arcs [specify::cell_group $library $name]] {
-            lassign $arc to from sense timing
-            if {$to ne $pin || $from ne $related} {
+            lassign $arc to from sense kind timing
+            if {$to ne $pin || $from ne $related || $kind ne $type} {
                 continue
             }
             set found [liberty::groups [lindex $timing 3] $table]
@@ -45,7 +53,7 @@ proc specify::pick {libraries name pin related table} {
         }
     }
     if {$greatest eq ""} {
-        error "$name $related to $pin: in no library"
+        error "$name $related to $pin: no $type arc in any library"
     }
     return $greatest
 }
@@ -59,8 +67,23 @@ proc specify::module {name cell libraries source} {
         }
     }
 
+    # a bus is one port, declared where its first bit stands
+    set buses [cells::buses $signals]
+    set names {}
+    set widths [dict create]
+    foreach port $signals {
+        if {[regexp {^(.*)\[[0-9]+\]$} $port -> bus]} {
+            set bits [dict get $buses $bus]
+            dict set widths $bus "\[[lindex $bits 0]:[lindex $bits end]\] "
+            set port $bus
+        }
+        if {$port ni $names} {
+            lappend names $port
+        }
+    }
+
     set lines [list "// $source" "`timescale 1ns / 1ps" "" "`celldefine"]
-    set ports [lmap port $signals {string cat "    " $port}]
+    set ports [lmap port $names {string cat "    " $port}]
     lappend lines "module $name ("
     if {[llength $signals] > 0} {
         lappend lines [join $ports ",\n"]
@@ -73,11 +96,10 @@ proc specify::module {name cell libraries source} {
     lappend lines "`endif"
     lappend lines ");"
 
-    foreach port [dict get $cell inputs] {
-        lappend lines "    input $port;"
-    }
-    foreach {port info} [dict get $cell outputs] {
-        lappend lines "    output $port;"
+    foreach port $names {
+        set width [expr {[dict exists $widths $port] ? [dict get $widths $port] : ""}]
+        set direction [expr {[dict exists [dict get $cell outputs] $port] ? "output" : "input"}]
+        lappend lines "    $direction $width$port;"
     }
     lappend lines "`ifdef USE_POWER_PINS"
     foreach port $supplies {
@@ -91,15 +113,33 @@ proc specify::module {name cell libraries source} {
     lappend lines "`endif"
 
     foreach {port info} [dict get $cell outputs] {
-        lappend lines "" "    assign $port = [string map {! ~ + | * &} [dict get $info function]];"
+        set value [string map {! ~ + | * &} [dict get $info function]]
+        if {[dict exists $info three_state]} {
+            set value "([string map {! ~ + | * &} [dict get $info three_state]]) ? 1'bz : $value"
+        }
+        lappend lines "" "    assign $port = $value;"
     }
 
+    # A three-state path has six delays (0-1, 1-0, 0-z, z-1, 1-z, z-0). The
+    # enable's rise and fall stand for 0-1 and 1-0, which the output only
+    # makes through z.
     set paths {}
     foreach arc [specify::arcs [specify::cell_group [lindex $libraries 0] $name]] {
-        lassign $arc pin related sense
+        lassign $arc pin related sense type
+        if {$type eq "three_state_disable"} {
+            continue
+        }
+        if {$type eq "three_state_enable"} {
+            set rise [specify::pick $libraries $name $pin $related cell_rise $type]
+            set fall [specify::pick $libraries $name $pin $related cell_fall $type]
+            set to_z [lmap table {cell_rise cell_fall} {specify::pick $libraries $name $pin $related $table three_state_disable}]
+            lappend paths [format "        (%s => %s) = (%.3f, %.3f, %.3f, %.3f, %.3f, %.3f);" $related $pin \
+                $rise $fall [lindex $to_z 0] $rise [lindex $to_z 1] $fall]
+            continue
+        }
         set polarity [dict get {negative_unate -=> positive_unate +=> non_unate =>} $sense]
-        set rise [specify::pick $libraries $name $pin $related cell_rise]
-        set fall [specify::pick $libraries $name $pin $related cell_fall]
+        set rise [specify::pick $libraries $name $pin $related cell_rise $type]
+        set fall [specify::pick $libraries $name $pin $related cell_fall $type]
         lappend paths [format "        (%s %s %s) = (%.3f, %.3f);" $related $polarity $pin $rise $fall]
     }
     if {[llength $paths] > 0} {

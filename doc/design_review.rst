@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any cell was drawn, and again by reading cases against the plan and the specification. Each finding is kept here with the failing case, its severity, the fix or the reason for none, and the test, run or issue that covers it. Findings R1 to R15 are those of the plan review. R16 was found when the first cells met the abutment check, and R17 is the first case of the second reading. R18 to R24 come from a review of the landed code, which included an independent simulation of zdg_inv_1 and faults planted in copies.
+The plan was reviewed before any cell was drawn, and again by reading cases against the plan and the specification. Each finding is kept here with the failing case, its severity, the fix or the reason for none, and the test, run or issue that covers it. Findings R1 to R15 are those of the plan review. R16 was found when the first cells met the abutment check, and R17 is the first case of the second reading. R18 to R24 come from a review of the landed code, which included an independent simulation of zdg_inv_1 and faults planted in copies. R25 to R31 come from a review of the clocked-inverter leaf, zdg_clkinv_1 and zdg_dcdly_1 before they landed, with simulations of the extracted cells, Magic and KLayout runs on rows of them, and the planted fault built in a copy.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
    * - R2
      - Halving each data-pMOS finger of zdg_clkinv_1 goes under the 0.42 um model minimum and crashes ngspice.
      - high
-     - The fault draws the data pMOS as one finger of half the total balanced width. With three fingers of 0.515 um that is 0.7725 um, which the 5 nm grid takes as 0.77 um.
-     - issue 3, with zdg_clkinv_1.
+     - The fault draws the data pMOS as one finger of half the total balanced width. The clocked inverter balances with three fingers of 0.55 um, so the finger is 0.825 um.
+     - fault clkinv_1_halved_pmos, caught by spec:vm_clkinv_1. A trial build of the patched cell read −16.7 % with no ngspice error. See R25.
    * - R3
      - Dropping a finger of zdg_dcdly_4 also drops E[3], and the bench stops on a port count.
      - high
@@ -61,7 +61,7 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - Rise and fall slews can't be balanced at 0.5 V.
      - medium
      - Equal slews are no sizing target.
-     - the Liberty tables of zdg_inv_1. The clock-pMOS study is issue 3.
+     - the Liberty tables of zdg_inv_1 and zdg_clkinv_1. The clock-pMOS study in doc/sizing.rst chooses three fingers by delay times area at both corners and records the ss threshold of each choice.
    * - R11
      - A build that writes the committed views in place compares each file with itself.
      - high
@@ -105,7 +105,7 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
    * - R19
      - The sense of vm_inv_1 was never tested. A copy of benches/vm.tcl that reports VDD − Vm passed every test, because the inverter sits at −0.004 % and the flipped figure is +0.004 %.
      - high
-     - tests/test_vm.tcl runs the bench on behavioural stand-in cells whose thresholds are 0.20 V (inverting) and 0.32 V (non-inverting), with a held enable, and on a missing SIGNOFF_ variable, a garbled PORT=level word and unknown ports, each of which must fail.
+     - tests/test_vm.tcl runs the bench on behavioural stand-in cells whose thresholds are 0.20 V (inverting) and 0.32 V (non-inverting), with a held enable, and on a missing ``SIGNOFF_`` variable, a garbled PORT=level word and unknown ports, each of which must fail.
      - tests/test_vm.tcl. The copy that reports VDD − Vm fails 5 of its checks.
    * - R20
      - ngspice 45 runs two solver threads whatever OMP_NUM_THREADS says, and only char/ wrote the .spiceinit that holds it to one. The benches, the balance sweep and the unit tests ran on two threads.
@@ -120,7 +120,7 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
    * - R22
      - The band check returned nothing for a truncated .mag, read a file without magscale at half its size, skipped use lines and unknown layers, and exited 0 when given no files.
      - medium
-     - One strict reader in gen/mag.tcl serves the band check and the tie bench. It fails, with file and line, on a cut file, a use line, an unknown layer or section and a bad rect or magscale line, and reads a file without magscale at 0.01 um a unit. ``make test`` checks every leaf/*.mag.
+     - One strict reader in gen/mag.tcl serves the band check and the tie bench. It fails, with file and line, on a cut file, a use line, an unknown layer or section and a bad rect or magscale line, and reads a file without magscale at 0.01 um a unit. ``make test`` checks every ``leaf/*.mag``.
      - tests/test_leaf_bands.tcl, with a case 5 nm past and one just inside each of the six band edges.
    * - R23
      - The fault tap_open_tie failed leak_tap_1 only because the bench printed no leakage figure, not on the tie figure that its patch named.
@@ -132,3 +132,38 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - medium
      - The deck takes the power from the sources at 0 V, which by KCL is the same power. At ss the states are now 3.30e-5 pW (A low) and 1.09e-5 pW (A high), and at tt they move by under 0.02 %.
      - tests/test_char_leakage.tcl, against a run with VPWR and VPB moved to 0 V. The sign-off's own leakage deck still reads the 0.5 V sources, so its two ss items stand on signoff/pending as a tool row.
+   * - R25
+     - vm_clkinv_1 is blind to a halving of the data pMOS drawn as two fingers of 0.42 um, which reads −4.0 % at tt. The planted fault is caught only because one finger of 0.825 um carries 15.1 pA against 3 × 46.8 pA for the three fingers (tt, \|VGS\| = \|VDS\| = 0.25 V). Halving the current exactly reads −5.7 %.
+     - medium
+     - No fix within the specification's ±5 % row. The two-finger case is planted too, and its miss is kept.
+     - fault clkinv_1_two_narrow_fingers, on signoff/pending as a miss. The patch of clkinv_1_halved_pmos says what its catch rests on.
+   * - R26
+     - With the only enable contact of a finger removed, a transient started with uic lets the floating net rise to 0.24 to 0.31 V through the enable inverter's own gate coupling, so the finger is about half on. Started from 0 V held by a switch, the net stays within −27 and +4 mV.
+     - medium
+     - The code still adds 0 %, because E no longer reaches the finger. The dco bench must start that net from a consistent state and expect E to have no effect.
+     - the issue that builds the dco bench and the enable-contact fault.
+   * - R27
+     - A 13-site finger makes zdg_dcdly_2 31 sites (14.26 um) and zdg_dcdly_4 57 sites (26.22 um). Taps at 13.8 um in the first and last rows leave 29 sites between them.
+     - medium
+     - Tap every row, the first and last included, at 60 sites (27.6 um). Three rows of 57-site stand-ins between taps 60 sites apart gave no error in Magic's full rules, LU.2 and LU.3 included.
+     - the block flow of issue 5.
+   * - R28
+     - The patched leaf of clkinv_1_halved_pmos adds a poly.7 error beside the wide finger.
+     - low
+     - A fault run judges only vm_clkinv_1, and the patch names the error.
+     - fault clkinv_1_halved_pmos.
+   * - R29
+     - The wires of zdg_dcdly_1 shifted by one finger put the A wire on li1 over the next finger's E pad and CLKN strap, which shorts A to E[1].
+     - low
+     - zdg_dcdly_2 and zdg_dcdly_4 need wires drawn relative to each finger.
+     - LVS of zdg_dcdly_2 and zdg_dcdly_4 when they are drawn.
+   * - R30
+     - Magic saves the MASKHINTS properties empty in build/mag, so a cell read back from there has no NSDM, PSDM or LVTN bands, and a row assembled from build/mag breaks nsdm.2.
+     - low
+     - Rows, blocks and the abutment check take the GDS written by the build (build/gds), which holds the bands.
+     - the block flow of issue 5.
+   * - R31
+     - The ss threshold of the sizing study comes from the schematic (0.2302 V). The extracted zdg_clkinv_1 reads 0.22535 V (−9.86 %), because the junctions leak at ss −40 °C. zdg_clkinv_1 is 2.27 times the area of sky130_fd_sc_hd__einvp_1, beyond the 1.5 to 2.1 times that the plan expected.
+     - low
+     - doc/sizing.rst marks its figures as schematic-level and gives the extracted ss threshold. doc/library.rst gives the area ratio. The ss threshold is not gated.
+     - ``signoff sim signoff/zipdelaygen.toml vm_clkinv_1 --corner ss_n40C_0v50``.

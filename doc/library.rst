@@ -19,6 +19,16 @@ Cells
      - A, Y, VPWR, VGND, VPB, VNB
      - 5 sites, 2.30 um
      - 5.474 um²
+   * - zdg_clkinv_1
+     - Y = !A while CLK = 1, else Y is high impedance
+     - A, CLK, Y, VPWR, VGND, VPB, VNB
+     - 13 sites, 5.98 um
+     - 14.232 um²
+   * - zdg_dcdly_1
+     - Y = !A, and E[0] = 1 adds the drive of one clocked-inverter finger
+     - A, E[0], Y, VPWR, VGND, VPB, VNB
+     - 18 sites, 8.28 um
+     - 19.706 um²
    * - zdg_tap_1
      - well ties
      - VPWR, VGND
@@ -32,7 +42,9 @@ Cells
 
 Cells have no well taps of their own. zdg_tap_1 ties the nwell to VPWR and the substrate to VGND, and must lie within 15 um of every cell. Any gap in a row must be filled with zdg_fill_1, because two nwell bands closer than 1.27 um break nwell.2a.
 
-zdg_inv_1 takes 1.46 times the area of sky130_fd_sc_hd__inv_1 (3.754 um², 1.38 by 2.72 um) in spite of the lower row. The balance at 0.5 V needs three pMOS fingers, because the pfet_01v8 model at this length carries no more current in one wider finger.
+zdg_inv_1 takes 1.46 times the area of sky130_fd_sc_hd__inv_1 (3.754 um², 1.38 by 2.72 um) in spite of the lower row. The balance at 0.5 V needs three pMOS fingers, because the pfet_01v8 model at this length carries no more current in one wider finger. zdg_clkinv_1 is 5.98 um wide against 2.30 um for sky130_fd_sc_hd__einvp_1 (6.256 um²), which is 2.27 times the area. Its clocked inverter alone holds six pMOS fingers on one strip, three for the data and three for the clock (doc/sizing.rst), and its enable inverter is the balanced five-site inverter.
+
+zdg_clkinv_1 and zdg_dcdly_1 are tiled from the same two leaves. The enable inverter (inv, CLK or E[0] to CLKN) sits at the left and the clocked inverter (cinv) to its right. The gate of the clock nMOS has no contact of its own. Its poly runs under the p-diffusion gates to the left edge of the leaf, where the generator joins it to the poly of the enable inverter, so that the enable enters each finger at exactly one poly contact. CLKN runs back to the clock pMOS on met1. In zdg_dcdly_1 the fixed inverter sits at the right, joined to A on li1 and to Y on met1. Y of zdg_clkinv_1 is a three-state output, which floats while CLK is low.
 
 Row template
 ------------
@@ -79,6 +91,9 @@ Leaves
    * - inv
      - nMOS 0.45 um; pMOS 3 fingers of 0.515 um
      - balanced inverter, one poly contact for A between the bands
+   * - cinv
+     - data nMOS and clock nMOS 0.45 um; data pMOS and clock pMOS 3 fingers each of 0.55 um
+     - clocked inverter, data devices next to the rails, poly contacts for A and CLKN, the clock nMOS gate runs to the left edge
    * - tap
      - none
      - p+ tap with one contact to VGND, n+ tap with one contact to VPWR
@@ -86,7 +101,7 @@ Leaves
      - none
      - rails, wells and implants come from the generator
 
-The pMOS finger width comes from the balance sweep of leaf/balance.tcl, which follows the balancing testbench of the thesis (sections 4.2.1 and 6.1). With the nMOS at 0.45 um and three pMOS fingers, the finger width is stepped from 0.42 to 0.55 um in 5 nm steps at tt, 27 °C and 0.5 V, and the width whose switching threshold lies nearest VDD/2 is written to leaf/sizes.tcl with the run that made it. The sweep picked 0.515 um (0.249994 V). Over the whole range the threshold moves only from 0.24837 V to 0.25021 V, so the ±5 % row is met with margin.
+The pMOS finger width comes from the balance sweep of leaf/balance.tcl, which follows the balancing testbench of the thesis (sections 4.2.1 and 6.1). With the nMOS at 0.45 um and three pMOS fingers, the finger width is stepped from 0.42 to 0.55 um in 5 nm steps at tt, 27 °C and 0.5 V, and the width whose switching threshold lies nearest VDD/2 is written to leaf/sizes.tcl with the run that made it. The sweep picked 0.515 um (0.249994 V). Over the whole range the threshold moves only from 0.24837 V to 0.25021 V, so the ±5 % row is met with margin. The same run sizes the clocked inverter and chooses its three clock-pMOS fingers by delay times area at both corners, as doc/sizing.rst describes.
 
 Corners
 -------

@@ -130,6 +130,8 @@ proc build_cell {cell recipe} {
     lef write $lef
     prepend_line $lef "# $cell, written by gen/build.tcl from gen/recipes.tcl and the leaf layouts"
 
+    # magic writes the .ext beside the first leaf that it read unless told
+    extract path [file join $root build mag]
     extract all
     ext2spice lvs
     ext2spice -o [file join $root build cdl $cell.cdl]

@@ -27,6 +27,7 @@ dict set recipes zdg_clkinv_1 {
         CLK {locali 0.23 0.85 input signal}
         Y {locali 2.53 0.51 tristate signal}
     }
+    enables {CLK}
     wires {
         {poly 1.77 0.84 2.30 1.02}
         {viali 1.825 0.955 1.995 1.125}
@@ -45,6 +46,7 @@ dict set recipes zdg_dcdly_1 {
         E[0] {locali 0.23 0.85 input signal}
         Y {locali 2.53 0.51 output signal}
     }
+    enables {E[0]}
     wires {
         {poly 1.77 0.84 2.30 1.02}
         {viali 1.825 0.955 1.995 1.125}

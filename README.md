@@ -7,11 +7,11 @@ A SKY130 standard-cell library for a 0.5 V supply, in rows of 2.38 um on the uni
 A machine needs the sky130A PDK under `$PDK_ROOT`, Magic, Netgen, ngspice, KLayout, OpenSTA, Yosys, tclsh and the sign-off command `signoff`, which the project needs and does not provide. Then:
 
     make          # layout views, schematics, extraction, Liberty and Verilog, all under build/
-    make test     # unit tests, then `signoff run signoff/zipdelaygen.toml` on a fresh build
+    make test     # unit tests, the enable-contact check, then `signoff run signoff/zipdelaygen.toml` on a fresh build
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failing item is on signoff/pending, which lists what is not built or not met yet.
 
-`make update` copies the built views into the committed cells/, lef/, lib/ and verilog/. CI never runs it, so the sign-off compares a fresh build with what was committed. `make balance` repeats the pMOS balance sweep and rewrites leaf/sizes.tcl.
+`make update` copies the built views into the committed cells/, lef/, lib/ and verilog/. CI never runs it, so the sign-off compares a fresh build with what was committed. `make balance` repeats the pMOS balance sweep and the clocked-inverter study (doc/sizing.rst) and rewrites leaf/sizes.tcl. `make cell CELLS=NAME` rebuilds one cell's layout and copies its schematic into cells/, which the fault builds use.
 
 ## Layout
 
@@ -19,7 +19,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 |---|---|
 | tech/ | the row template |
 | leaf/ | hand-placed leaf tiles, their schematics, sizes.tcl and the balance sweep |
-| gen/ | recipes, the Magic generator, the netlister and the leaf band check |
+| gen/ | recipes, the Magic generator, the netlister, the leaf band check and the enable-contact check |
 | char/ | the characteriser and the Verilog writer |
 | benches/ | the project's benches |
 | cells/, lef/, lib/, verilog/ | committed views |
