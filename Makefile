@@ -59,7 +59,8 @@ cell: views netlists
 enables: views
 	tclsh gen/enables.tcl $(CELLS)
 
-unit:
+# some tests simulate the extracted cells, which are never committed
+unit: extract
 	tclsh tests/run.tcl
 	tclsh gen/bands.tcl leaf/*.mag
 

@@ -132,6 +132,10 @@ char/char.tcl runs one ngspice process for each cell and corner, with the models
 
 Leakage is the power of every source in each input state, the input's included. It is computed by KCL from the currents of the sources at 0 V. The sources at VDD feed the nwell through the models' 50 ohm body resistors, and their currents carry about 2.8e-17 A (2^-55 A) of solver rounding, which at ss is more than the devices draw. The sign-off's own leakage deck reads those sources, so at ss_n40C_0v50 it gives 1.4 and 2.1 times the Liberty figures, and its two items stand on signoff/pending as a tool row (design review R24). Internal energy is the supply energy less leakage, and less the load's CV² on a rising output, so the falling-output energy of zdg_inv_1 is negative (gate coupling returns charge to VPWR) while the sum of both edges is positive. The Verilog models in verilog/ take their specify delays from entry (1,1) of the slow corner's tables (char/specify.tcl).
 
+Each arc is simulated in every state of the other inputs that leaves the output sensitive. An arc without ``when`` carries the slowest such state, and one arc for each state carries ``when``. In zdg_dcdly_1 the slowest state is E[0] = 0, where only the fixed inverter drives, and char/ stops with the cell, state and table point named if any other state is not faster at every point. E of the dcdly cells is written as a bus, so that zdg_dcdly_1 has a bus of one bit (``input [0:0] E`` in Verilog).
+
+Y of zdg_clkinv_1 is three-state (``three_state : "!CLK"``). Its capacitance is measured with CLK low, as charge over swing with Y driven from outside. The enable arcs start with Y held at the rail opposite to the one it will reach, and the disable arcs end at the output 10 % of VDD off the rail that it leaves, with a pull resistor of 1 GΩ (tt) or 100 GΩ (ss) to the other rail. The disable delay is therefore set by the pull and grows with the load, and at the slowest slew and lightest load it is slightly negative (Y starts to move before CLK reaches 50 %). The sign-off does not re-simulate the disable arc, so tests/test_char_tristate.tcl compares it at one point with a plain transient deck of its own.
+
 Results
 -------
 
@@ -167,6 +171,44 @@ The figures below come from the build and sign-off run of 2026-12-19 that closed
    * - tie resistance of zdg_tap_1, VGND and VPWR (limit 1000 ohm)
      - 633.453 ohm, 255.665 ohm
      - 915 ohm, 384.5 ohm
+
+The figures of the two tiled cells below were read from the committed lib/ files, which char/char.tcl wrote on 2026-12-19 and which the CI run of the commit that added the cells rebuilt within the rebuilt check's tolerance. The thresholds come from that CI run, and the point is the same as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_027C_0v50
+     - ss_n40C_0v50
+   * - switching threshold, vm_clkinv_1 (CLK high) and vm_dcdly_1 (E[0] high), limit ±5 %
+     - −0.016 %, −0.008 %
+     - not gated
+   * - zdg_clkinv_1, A to Y rise and fall delay, CLK high
+     - 450.5 ns, 78.6 ns
+     - 51.3 us, 3.66 us
+   * - zdg_clkinv_1, CLK to Y enable, rise and fall
+     - 371.5 ns, 63.5 ns
+     - 41.7 us, 3.26 us
+   * - zdg_clkinv_1, CLK to Y disable, from low and from high
+     - 364.5 ns, 1066 ns
+     - 34.7 us, 99.4 us
+   * - zdg_clkinv_1, capacitance of A, CLK, and Y with CLK low
+     - 2.65, 3.86, 1.83 fF
+     - 2.51, 3.67, 1.88 fF
+   * - zdg_clkinv_1, leakage with A and CLK low, A high only, CLK high only, both high
+     - 0.117, 0.156, 0.277, 0.385 pW
+     - 4.3e-5, 3.8e-5, 4.2e-5, 2.3e-5 pW
+   * - zdg_dcdly_1, A to Y rise and fall delay, E[0] low (the arc without ``when``)
+     - 278.8 ns, 60.3 ns
+     - 29.7 us, 3.17 us
+   * - zdg_dcdly_1, A to Y rise and fall delay, E[0] high
+     - 239.1 ns, 56.0 ns
+     - 25.3 us, 3.04 us
+   * - zdg_dcdly_1, capacitance of A
+     - 5.72 fF
+     - 5.45 fF
+
+With the finger enabled, zdg_dcdly_1 rises 14 % faster at this point at tt, while the finger adds 59 % to the pull-up current at Y = VDD/2 (5.05 nA against 8.57 nA, from the simulations of design review R25 to R31). The finger also adds its drains to Y. How much of the difference that explains was not measured. The disable delay is set by the pull resistor of the measurement, so it is a figure of the characterisation set-up more than of the cell.
 
 Rise is slower than fall at both corners. The balance at VDD/2 equalises the currents at half swing only, and with the full 0.5 V on the gate the pMOS carries a tenth of the nMOS current (design review R10).
 

@@ -70,6 +70,15 @@ proc bench_child {variables args} {
     return [child {*}$command {*}$args]
 }
 
+# a netlist that signoff extract wrote; extraction output is never committed
+proc extracted {cell} {
+    set path [file join $::root build extracted $cell.spice]
+    if {![file isfile $path]} {
+        error "no $path, which make extract writes"
+    }
+    return $path
+}
+
 set pattern [expr {$argc > 0 ? [lindex $argv 0] : "test_*.tcl"}]
 set files [lsort [glob -nocomplain -directory [file join $root tests] $pattern]]
 if {[llength $files] == 0} {

@@ -10,8 +10,8 @@ source [file join $root char char.tcl]
 set cases [file join $root tests cases]
 set netlists [dict create \
     zdg_inv_1 [file join $cases char_inv_junctions.spice] \
-    zdg_clkinv_1 [file join $cases char_clkinv_extracted.spice] \
-    zdg_dcdly_1 [file join $cases char_dcdly_extracted.spice]]
+    zdg_clkinv_1 [extracted zdg_clkinv_1] \
+    zdg_dcdly_1 [extracted zdg_dcdly_1]]
 set scratch [file join $root build test_char leakage]
 file delete -force $scratch
 set options [toml::get [toml::read [file join $root signoff zipdelaygen.toml]] spice options]

@@ -3,7 +3,7 @@ source [file join $root char char.tcl]
 set cases [file join $root tests cases]
 set scratch [file join $root build test_char tristate]
 file delete -force $scratch
-set netlist [file join $cases char_clkinv_extracted.spice]
+set netlist [extracted zdg_clkinv_1]
 set options [toml::get [toml::read [file join $root signoff zipdelaygen.toml]] spice options]
 
 # one table point at tt: slew 18 ns, 2 fF

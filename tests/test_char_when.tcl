@@ -3,7 +3,7 @@ source [file join $root char char.tcl]
 set cases [file join $root tests cases]
 set scratch [file join $root build test_char when]
 file delete -force $scratch
-set netlist [file join $cases char_dcdly_extracted.spice]
+set netlist [extracted zdg_dcdly_1]
 set options [toml::get [toml::read [file join $root signoff zipdelaygen.toml]] spice options]
 
 # the slowest side state, picked at the middle point (1, 1) of 3 by 3 tables
