@@ -85,8 +85,8 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
    * - R15
      - The tap's leakage bench catches a short but not an open tie, and the disable arc of zdg_clkinv_1 is not re-simulated.
      - low
-     - The tap bench prints the resistance of each well tie.
-     - leak_tap_1 and the rows tie_vgnd_tap_1 and tie_vpwr_tap_1 (see R17 and R23). The disable arc is issue 3.
+     - The tap bench prints the resistance of each well tie. The disable arc of zdg_clkinv_1 is compared at one point with a plain transient deck of the project's own, and the capacitance of Y with CLK low with small-signal runs.
+     - leak_tap_1 and the rows tie_vgnd_tap_1 and tie_vpwr_tap_1 (see R17 and R23). tests/test_char_tristate.tcl, at tt with an 18 ns slew and 2 fF: disable from low 228.09 ns against 228.07 ns, from high 830.3 ns against 829.9 ns, Y capacitance 1.8313 fF against 1.831 fF, each within 2 %.
    * - R16
      - Select implants drawn to the row edges touch only at a corner where a tap meets two other cells across flipped rows (KLayout nsdm.1, nsdm.2, psdm.1 and psdm.2 in the abutment array).
      - medium
@@ -155,8 +155,8 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
    * - R29
      - The wires of zdg_dcdly_1 shifted by one finger put the A wire on li1 over the next finger's E pad and CLKN strap, which shorts A to E[1].
      - low
-     - zdg_dcdly_2 and zdg_dcdly_4 need wires drawn relative to each finger.
-     - LVS of zdg_dcdly_2 and zdg_dcdly_4 when they are drawn.
+     - dcdly_recipe in gen/recipes.tcl draws the wires of each finger relative to it. With more than one finger, A reaches every finger but the last through a stack to met2, and Y runs on met1 at y = 0.51 um.
+     - tests/test_recipes.tcl. A trial build of zdg_dcdly_2 and zdg_dcdly_4 from the recipe passed the sign-off's drc, lvs, lef and abutment checks on 2026-12-19, and a DC run of the extracted cells gave finger-current ratios of 2.000 (dcdly_2 to dcdly_1 and dcdly_4 to dcdly_2, pull-up and pull-down, both corners).
    * - R30
      - Magic saves the MASKHINTS properties empty in build/mag, so a cell read back from there has no NSDM, PSDM or LVTN bands, and a row assembled from build/mag breaks nsdm.2.
      - low

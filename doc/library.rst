@@ -44,7 +44,7 @@ Cells have no well taps of their own. zdg_tap_1 ties the nwell to VPWR and the s
 
 zdg_inv_1 takes 1.46 times the area of sky130_fd_sc_hd__inv_1 (3.754 um², 1.38 by 2.72 um) in spite of the lower row. The balance at 0.5 V needs three pMOS fingers, because the pfet_01v8 model at this length carries no more current in one wider finger. zdg_clkinv_1 is 5.98 um wide against 2.30 um for sky130_fd_sc_hd__einvp_1 (6.256 um²), which is 2.27 times the area. Its clocked inverter alone holds six pMOS fingers on one strip, three for the data and three for the clock (doc/sizing.rst), and its enable inverter is the balanced five-site inverter.
 
-zdg_clkinv_1 and zdg_dcdly_1 are tiled from the same two leaves. The enable inverter (inv, CLK or E[0] to CLKN) sits at the left and the clocked inverter (cinv) to its right. The gate of the clock nMOS has no contact of its own. Its poly runs under the p-diffusion gates to the left edge of the leaf, where the generator joins it to the poly of the enable inverter, so that the enable enters each finger at exactly one poly contact. CLKN runs back to the clock pMOS on met1. In zdg_dcdly_1 the fixed inverter sits at the right, joined to A on li1 and to Y on met1. Y of zdg_clkinv_1 is a three-state output, which floats while CLK is low.
+zdg_clkinv_1 and zdg_dcdly_1 are tiled from the same two leaves. The enable inverter (inv, CLK or E[0] to CLKN) sits at the left and the clocked inverter (cinv) to its right. The gate of the clock nMOS has no contact of its own. Its poly runs under the p-diffusion gates to the left edge of the leaf, where the generator joins it to the poly of the enable inverter, so that the enable enters each finger at exactly one poly contact. CLKN runs back to the clock pMOS on met1. In the dcdly cells the fixed inverter sits at the right. Y of every finger joins it on met1 at y = 0.51 um, A of the last finger joins it on li1, and in a cell of more than one finger every other finger reaches A through a stack to a met2 line at y = 1.04 um. The procedure dcdly_recipe in gen/recipes.tcl draws a cell of any drive, with one E port for each bit of the drive. Only zdg_dcdly_1 is in the library so far. zdg_dcdly_2 (31 sites, 14.26 um) and zdg_dcdly_4 (57 sites, 26.22 um) were built from it in a trial run on 2026-12-19 and passed the sign-off's drc, lvs, lef and abutment checks, but they have no Liberty or benches yet. Y of zdg_clkinv_1 is a three-state output, which floats while CLK is low.
 
 Row template
 ------------

@@ -77,7 +77,7 @@ proc cell_netlist {cell} {
     global recipes
     set recipe [dict get $recipes $cell]
     set lines [list "* $cell, written by gen/netlist.tcl from gen/recipes.tcl and the leaf schematics"]
-    lappend lines ".subckt $cell [dict get $recipe ports]"
+    lappend lines ".subckt $cell [join [dict get $recipe ports]]"
     set index 0
     foreach leaf [dict get $recipe leaves] {
         lassign $leaf name site map

@@ -15,49 +15,88 @@ dict set recipes zdg_inv_1 {
     class {CORE}
 }
 
-# the enable inverter sits left of the clocked inverter; the clock nMOS gate
-# reaches the enable inverter's poly, so the enable enters at one contact
-dict set recipes zdg_clkinv_1 {
-    kind logic
-    sites 13
-    leaves {{inv 0 {A CLK Y CLKN}} {cinv 5}}
-    ports {A CLK VGND VNB VPB VPWR Y}
+# A finger is the enable inverter (inv, 5 sites) with the clocked inverter
+# (cinv, 8 sites) to its right. The clock nMOS gate of the cinv reaches the
+# enable inverter's poly, so the enable enters the finger at one contact,
+# and CLKN runs back on met1.
+set finger_sites 13
+
+proc at {x0 wire} {
+    lassign $wire layer left bottom right top
+    return [list $layer [format %.3f [expr {$x0 + $left}]] $bottom [format %.3f [expr {$x0 + $right}]] $top]
+}
+
+proc finger_wires {site} {
+    set x0 [expr {$site * 0.46}]
+    return [list \
+        [at $x0 {poly 1.77 0.84 2.30 1.02}] \
+        [at $x0 {viali 1.825 0.955 1.995 1.125}] \
+        [at $x0 {metal1 1.765 0.925 4.03 1.155}]]
+}
+
+dict set recipes zdg_clkinv_1 [dict create \
+    kind logic \
+    sites $finger_sites \
+    leaves {{inv 0 {A CLK Y CLKN}} {cinv 5}} \
+    ports {A CLK VGND VNB VPB VPWR Y} \
     pins {
         A {locali 4.37 1.19 input signal}
         CLK {locali 0.23 0.85 input signal}
         Y {locali 2.53 0.51 tristate signal}
+    } \
+    enables {CLK} \
+    wires [finger_wires 0] \
+    class {CORE}]
+
+# A dcdly cell is one finger for each bit of E, then the fixed inverter.
+# Its ports follow the drive in its name. Y of every finger joins the fixed
+# inverter on met1 at y 0.51; A of the last finger joins it on li1, and
+# every other finger reaches A through a stack up to met2.
+proc dcdly_recipe {drive} {
+    global finger_sites
+    if {![regexp {^[1-9][0-9]*$} $drive]} {
+        error "dcdly drive '$drive' is not a whole number of fingers"
     }
-    enables {CLK}
-    wires {
-        {poly 1.77 0.84 2.30 1.02}
-        {viali 1.825 0.955 1.995 1.125}
-        {metal1 1.765 0.925 4.03 1.155}
+    set fingers $drive
+    set leaves {}
+    set wires {}
+    set enables {}
+    set pins [list A {locali 4.37 1.19 input signal}]
+    for {set k 0} {$k < $fingers} {incr k} {
+        set site [expr {$k * $finger_sites}]
+        set x0 [expr {$site * 0.46}]
+        lappend leaves [list inv $site [list A E\[$k\] Y EN$k]] \
+            [list cinv [expr {$site + 5}] [list CLK E\[$k\] CLKN EN$k]]
+        lappend wires {*}[finger_wires $site] [at $x0 {viali 2.54 0.455 2.71 0.625}]
+        if {$fingers > 1} {
+            lappend wires [at $x0 {viali 4.305 0.955 4.475 1.125}] \
+                [at $x0 {metal1 4.25 0.85 4.53 1.23}] \
+                [at $x0 {via1 4.26 0.91 4.52 1.17}]
+        }
+        lappend pins E\[$k\] [list locali [format %.3f [expr {$x0 + 0.23}]] 0.85 input signal]
+        lappend enables E\[$k\]
     }
-    class {CORE}
+    set fixed [expr {$fingers * $finger_sites}]
+    set last [expr {($fingers - 1) * $finger_sites * 0.46}]
+    set end [expr {$fixed * 0.46}]
+    lappend leaves [list inv $fixed]
+    lappend wires [list locali [format %.3f [expr {$last + 4.305}]] 0.955 [format %.3f [expr {$end + 0.145}]] 1.125] \
+        [at $end {viali 1.825 0.455 1.995 0.625}] \
+        [list metal1 2.48 0.425 [format %.3f [expr {$end + 2.055}]] 0.655]
+    if {$fingers > 1} {
+        lappend wires [list metal2 4.23 0.91 [format %.3f [expr {$last + 4.55}]] 1.17]
+    }
+    set ports [list A]
+    for {set k 0} {$k < $drive} {incr k} {
+        lappend ports E\[$k\]
+    }
+    lappend ports VGND VNB VPB VPWR Y
+    lappend pins Y {locali 2.53 0.51 output signal}
+    return [dict create kind logic sites [expr {$fixed + 5}] leaves $leaves ports $ports \
+        pins $pins enables $enables wires $wires class {CORE}]
 }
 
-dict set recipes zdg_dcdly_1 {
-    kind logic
-    sites 18
-    leaves {{inv 0 {A E[0] Y EN0}} {cinv 5 {CLK E[0] CLKN EN0}} {inv 13}}
-    ports {A E[0] VGND VNB VPB VPWR Y}
-    pins {
-        A {locali 4.37 1.19 input signal}
-        E[0] {locali 0.23 0.85 input signal}
-        Y {locali 2.53 0.51 output signal}
-    }
-    enables {E[0]}
-    wires {
-        {poly 1.77 0.84 2.30 1.02}
-        {viali 1.825 0.955 1.995 1.125}
-        {metal1 1.765 0.925 4.03 1.155}
-        {locali 4.305 0.955 6.125 1.125}
-        {viali 2.54 0.455 2.71 0.625}
-        {viali 7.805 0.455 7.975 0.625}
-        {metal1 2.48 0.425 8.035 0.655}
-    }
-    class {CORE}
-}
+dict set recipes zdg_dcdly_1 [dcdly_recipe 1]
 
 dict set recipes zdg_tap_1 {
     kind tap

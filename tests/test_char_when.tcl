@@ -1,6 +1,5 @@
 source [file join $root char char.tcl]
 
-set cases [file join $root tests cases]
 set scratch [file join $root build test_char when]
 file delete -force $scratch
 set netlist [extracted zdg_dcdly_1]
