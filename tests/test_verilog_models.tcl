@@ -20,7 +20,7 @@ proc dcdly_run {model} {
 set expected {{width 1} {A=0 E=0 Y=1} {A=1 E=0 Y=0} {A=0 E=1 Y=1} {A=1 E=1 Y=0}}
 check "zdg_dcdly_1 model, Y = !A in every E state" {dcdly_run [file join $root verilog zdg_dcdly_1.v]} $expected
 check "a model that E gates is told apart" {
-    expr {[dcdly_run [file join $root tests cases verilog_dcdly_scalar.v]] eq $expected}
+    expr {[dcdly_run [file join $root tests cases verilog_dcdly_gated.v]] eq $expected}
 } 0
 fails "a missing model fails" {dcdly_run [file join $root tests cases verilog_absent.v]} "iverilog:*"
 
