@@ -1,4 +1,4 @@
-CELLS := zdg_inv_1 zdg_clkinv_1 zdg_dcdly_1 zdg_tap_1 zdg_fill_1
+CELLS := zdg_inv_1 zdg_clkinv_1 zdg_dcdly_1 zdg_dfc2_1 zdg_tap_1 zdg_fill_1
 CORNERS := tt_027C_0v50 ss_n40C_0v50
 JOBS ?= 2
 CONFIG := signoff/zipdelaygen.toml

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: tclsh benches/vm.tcl CELL INPUT OUTPUT ?PORT=1|0 ...?
+# OUTPUT is a port, or xdut.NET for a net inside the cell
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches bench.tcl]
@@ -11,6 +12,16 @@ if {$argc < 3} {
 lassign $argv cell input output
 if {[string equal -nocase $input $output]} {
     bench::fail "input and output are both $input"
+}
+
+# An inner net is named only as xdut.NET, as it is probed, so that a
+# misspelt port is never read as one.
+set inner ""
+if {[regexp -nocase {^xdut\.(.*)$} $output -> inner]} {
+    if {![regexp {^[^.\s]+$} $inner]} {
+        bench::fail "inner net '$output' is not xdut.NET with NET at the top level of the cell"
+    }
+    set inner [string tolower $inner]
 }
 
 # held inputs
@@ -28,6 +39,15 @@ if {[catch {
     set directory [bench::environment SIGNOFF_DIR]
     set vdd [bench::environment SIGNOFF_VDD]
     set ports [string tolower [ngspice::subckt_ports $netlist $cell]]
+    if {$inner ne ""} {
+        set driven [bench::driven_nets $netlist $cell]
+        if {$inner in $ports} {
+            error "$inner is a port of $cell, named without xdut."
+        }
+        if {$inner ni [bench::subckt_nets $netlist $cell]} {
+            error "$cell has no inner net $inner"
+        }
+    }
 } message]} {
     bench::fail $message
 }
@@ -39,7 +59,11 @@ if {![threshold::finite $vdd] || $vdd <= 0} {
 # Port names are compared in lower case, as ngspice reads them.
 set input [string tolower $input]
 set output [string tolower $output]
-foreach port [concat [list $input $output] [dict keys $held]] {
+set named [concat [list $input] [dict keys $held]]
+if {$inner eq ""} {
+    lappend named $output
+}
+foreach port $named {
     if {$port ni $ports} {
         bench::fail "$cell has no port $port"
     }
@@ -57,6 +81,9 @@ foreach port $ports {
                 lappend nodes out
             } elseif {[dict exists $held $port]} {
                 lappend nodes [expr {[dict get $held $port] ? "vdd" : "0"}]
+            } elseif {$inner ne "" && $port in $driven} {
+                # an output beside the inner net, left open
+                lappend nodes open_$port
             } else {
                 bench::fail "port $port of $cell is neither input, output, supply nor held"
             }
@@ -82,7 +109,7 @@ puts $channel "Xdut $nodes $cell"
 puts $channel ""
 puts $channel ".control"
 puts $channel "dc Vin 0 $vdd $step"
-puts $channel "wrdata $data v(out)"
+puts $channel "wrdata $data [expr {$inner eq "" ? "v(out)" : "v(xdut.$inner)"}]"
 puts $channel ".endc"
 puts $channel ".end"
 close $channel

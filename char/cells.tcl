@@ -10,7 +10,8 @@ set cells::supplies {
 }
 
 # an arc's type is combinational unless stated; an output's three_state is
-# the condition under which it floats
+# the condition under which it floats; ff names the state and its inverse,
+# then the clock and data pins of a positive-edge flop
 set cells::all {
     zdg_inv_1 {
         ports {A VGND VNB VPB VPWR Y}
@@ -37,6 +38,14 @@ set cells::all {
         arcs {{from A to Y sense negative_unate}}
         footprint zdg_dcdly
     }
+    zdg_dfc2_1 {
+        ports {CLK D VGND VNB VPB VPWR Q}
+        inputs {CLK D}
+        outputs {Q {function "IQ"}}
+        ff {IQ IQN clocked_on CLK next_state D}
+        arcs {{from CLK to Q sense non_unate type rising_edge}}
+        footprint zdg_dfc2
+    }
     zdg_tap_1 {
         ports {VGND VPWR}
         inputs {}
@@ -55,7 +64,7 @@ set cells::all {
     }
 }
 
-set cells::arc_types {combinational three_state_enable three_state_disable}
+set cells::arc_types {combinational three_state_enable three_state_disable rising_edge}
 
 proc cells::get {name} {
     if {![dict exists $cells::all $name]} {
@@ -97,6 +106,10 @@ proc cells::check {name cell} {
             error "$name: input $pin is no signal port"
         }
     }
+    set variables {}
+    if {[dict exists $cell ff]} {
+        set variables [cells::ff_variables $name $cell]
+    }
     if {[llength [dict get $cell outputs]] % 2} {
         error "$name: cannot read its outputs"
     }
@@ -112,7 +125,7 @@ proc cells::check {name cell} {
                 error "$name: output $pin has an unknown key $key"
             }
             foreach used [cells::pins_in $expression] {
-                if {$used ni $inputs} {
+                if {$used ni $inputs && ($key ne "function" || $used ni $variables)} {
                     error "$name: the $key of $pin names $used, which is no input"
                 }
             }
@@ -135,13 +148,68 @@ proc cells::check {name cell} {
         if {![dict exists [dict get $cell outputs] [dict get $arc to]]} {
             error "$name: arc to [dict get $arc to], which is no output"
         }
-        if {[dict get $arc sense] ni {positive_unate negative_unate}} {
-            error "$name: arc sense [dict get $arc sense] is not positive_unate or negative_unate"
-        }
         if {[cells::arc_type $arc] ni $cells::arc_types} {
             error "$name: arc type [cells::arc_type $arc] is not one of $cells::arc_types"
         }
+        if {[cells::arc_type $arc] eq "rising_edge"} {
+            cells::edge_arc $name $cell $arc
+            continue
+        }
+        if {[dict get $arc sense] ni {positive_unate negative_unate}} {
+            error "$name: arc sense [dict get $arc sense] is not positive_unate or negative_unate"
+        }
         cells::states $name $cell $arc
+    }
+}
+
+# state and inverse of a flop; its clock and data are each one input
+proc cells::ff_variables {name cell} {
+    set ff [dict get $cell ff]
+    if {[llength $ff] != 6} {
+        error "$name: cannot read its ff '$ff'"
+    }
+    set variables [lrange $ff 0 1]
+    set options [lrange $ff 2 end]
+    foreach variable $variables {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $variable] || $variable in [dict get $cell ports]} {
+            error "$name: the ff variable '$variable' is no name of its own"
+        }
+    }
+    if {[lindex $variables 0] eq [lindex $variables 1]} {
+        error "$name: the ff names [lindex $variables 0] twice"
+    }
+    foreach key {clocked_on next_state} {
+        if {![dict exists $options $key]} {
+            error "$name: the ff has no $key"
+        }
+        if {[dict get $options $key] ni [dict get $cell inputs]} {
+            error "$name: the $key of the ff is '[dict get $options $key]', which is no input"
+        }
+    }
+    if {[dict size $options] != 2} {
+        error "$name: cannot read its ff '$ff'"
+    }
+    if {[dict get $options clocked_on] eq [dict get $options next_state]} {
+        error "$name: the ff is clocked on its own data"
+    }
+    return $variables
+}
+
+# a rising_edge arc runs from the flop's clock to an output that shows its state
+proc cells::edge_arc {name cell arc} {
+    if {![dict exists $cell ff]} {
+        error "$name: rising_edge arc in a cell with no ff"
+    }
+    set clock [dict get [lrange [dict get $cell ff] 2 end] clocked_on]
+    if {[dict get $arc from] ne $clock} {
+        error "$name: rising_edge arc from [dict get $arc from], and the ff is clocked on $clock"
+    }
+    if {[dict get $arc sense] ne "non_unate"} {
+        error "$name: rising_edge arc of sense [dict get $arc sense], not non_unate"
+    }
+    set function [dict get $cell outputs [dict get $arc to] function]
+    if {$function ni [lrange [dict get $cell ff] 0 1]} {
+        error "$name: rising_edge arc to [dict get $arc to], whose function $function is no ff variable"
     }
 }
 

@@ -3,6 +3,7 @@ source [file join $here toml.tcl]
 source [file join $here ngspice.tcl]
 source [file join $here cells.tcl]
 source [file join $here liberty.tcl]
+source [file join $here sequential.tcl]
 
 namespace eval char {}
 
@@ -168,17 +169,10 @@ proc char::plan {name cell corner} {
     return [dict create output $output runs $runs names $names leakage $leakage]
 }
 
-# deck of one cell at one corner: every run in a control loop, then every leakage state
-proc char::deck {name cell corner header netlist folder} {
-    set grid [char::grid $corner]
-    set vdd [dict get $corner vdd]
-    set plan [char::plan $name $cell $corner]
-    set inputs [dict get $cell inputs]
-    set output [dict get $plan output]
-    set out [char::node $output]
-    set three_state [dict exists $cell outputs $output three_state]
-
-    # every supply port has a source of its own, so that the power of each is known
+# Every supply port has a source of its own, so that the power of each is
+# known. Returns the nodes of the subcircuit in order, the source lines and
+# the currents of the sources at vdd (powered) and at 0 V (returned).
+proc char::supply_sources {name cell netlist vdd} {
     set nodes {}
     set sources {}
     set powered {}
@@ -195,13 +189,28 @@ proc char::deck {name cell corner header netlist folder} {
             lappend [expr {$high ? "powered" : "returned"}] "i(v$node)"
         }
     }
-    set supply_current [join $powered " + "]
     if {[llength $returned] == 0} {
         error "$netlist: $name has no supply port at 0 V"
     }
     if {[llength $nodes] != [llength [dict get $cell ports]]} {
         error "$netlist: $name has ports [ngspice::subckt_ports $netlist $name], expected [dict get $cell ports]"
     }
+    return [dict create nodes $nodes sources $sources powered $powered returned $returned]
+}
+
+# deck of one cell at one corner: every run in a control loop, then every leakage state
+proc char::deck {name cell corner header netlist folder} {
+    set grid [char::grid $corner]
+    set vdd [dict get $corner vdd]
+    set plan [char::plan $name $cell $corner]
+    set inputs [dict get $cell inputs]
+    set output [dict get $plan output]
+    set out [char::node $output]
+    set three_state [dict exists $cell outputs $output three_state]
+
+    set wiring [char::supply_sources $name $cell $netlist $vdd]
+    dict with wiring {}
+    set supply_current [join $powered " + "]
 
     set lines [list "$name at [dict get $corner name], written by char/char.tcl"]
     lappend lines [string trimright $header]
@@ -602,7 +611,11 @@ proc char::main {arguments} {
         foreach corner $corners {
             set header [ngspice::header $corner $spice $::env(PDK_ROOT)]
             set folder [file join $work $name [dict get $corner name]]
-            set job [char::deck $name $cell $corner $header $netlist $folder]
+            if {[dict exists $cell ff]} {
+                set job [sequential::deck $name $cell $corner $header $netlist $folder]
+            } else {
+                set job [char::deck $name $cell $corner $header $netlist $folder]
+            }
             dict set jobs $name [dict get $corner name] $job
             lappend decks [dict get $job deck]
         }
@@ -622,7 +635,9 @@ proc char::main {arguments} {
             set entry [dict create name $name area [char::area $name [dict get $options --lef] $widths] \
                 footprint [dict get $cell footprint] physical [dict exists $cell physical] \
                 supplies [cells::supplies $cell] leakage {} inputs {} outputs {} timing {}]
-            if {![dict exists $cell physical]} {
+            if {[dict exists $cell ff]} {
+                set entry [dict merge $entry [sequential::figures $name $cell $corner [dict get $jobs $name $corner_name]]]
+            } elseif {![dict exists $cell physical]} {
                 set entry [dict merge $entry [char::figures $name $cell $corner [dict get $jobs $name $corner_name]]]
             }
             lappend entries $entry

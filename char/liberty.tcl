@@ -31,6 +31,47 @@ proc liberty::table {indent name template index1 index2 rows} {
     return [join $lines \n]
 }
 
+# one table of one index
+proc liberty::vector {indent name template index values} {
+    if {[llength $values] != [llength $index]} {
+        error "table $name: [llength $values] values for [llength $index] index_1 values"
+    }
+    set pad [string repeat " " $indent]
+    set lines [list "$pad$name (\"$template\") \{"]
+    lappend lines "$pad    index_1([liberty::quoted_list $index]);"
+    lappend lines "$pad    values([liberty::quoted_list $values]);"
+    lappend lines "$pad\}"
+    return [join $lines \n]
+}
+
+# templates that the input pins of the cells need: constraints by data and
+# clock slew, pulse widths and input energy by slew
+proc liberty::input_templates {cells} {
+    set templates {}
+    foreach cell $cells {
+        foreach {pin info} [dict get $cell inputs] {
+            if {[dict exists $info constraints]} {
+                foreach group [dict get $info constraints] {
+                    lappend templates [list constraint [llength [dict get $group index1]] [llength [dict get $group index2]]]
+                }
+            }
+            if {[dict exists $info widths]} {
+                lappend templates [list width [llength [dict get $info widths index]]]
+            }
+            if {[dict exists $info power]} {
+                foreach group [dict get $info power] {
+                    lappend templates [list energy [llength [dict get $group index]]]
+                }
+            }
+        }
+    }
+    return [lsort -unique $templates]
+}
+
+proc liberty::template_name {kind args} {
+    return ${kind}_[join $args x]
+}
+
 proc liberty::placeholder {count} {
     set list {}
     for {set i 1} {$i <= $count} {incr i} {
@@ -92,6 +133,24 @@ proc liberty::write {path source library corner grid cells} {
         lappend out "    \}"
     }
 
+    foreach template [liberty::input_templates $cells] {
+        set counts [lassign $template kind]
+        set variables [dict get {
+            constraint {constrained_pin_transition related_pin_transition}
+            width {related_pin_transition}
+            energy {input_transition_time}
+        } $kind]
+        set group [expr {$kind eq "energy" ? "power_lut_template" : "lu_table_template"}]
+        lappend out "    $group (\"[liberty::template_name $kind {*}$counts]\") \{"
+        foreach variable $variables n [lrange {1 2} 0 [llength $variables]-1] {
+            lappend out "        variable_$n : \"$variable\";"
+        }
+        foreach count $counts n [lrange {1 2} 0 [llength $counts]-1] {
+            lappend out "        index_$n\([liberty::placeholder $count]);"
+        }
+        lappend out "    \}"
+    }
+
     set types {}
     foreach cell $cells {
         dict for {bus bits} [cells::buses [dict keys [dict get $cell inputs]]] {
@@ -145,6 +204,13 @@ proc liberty::cell {cell size slews loads} {
             set total [expr {$total + $value}]
         }
         lappend out "        cell_leakage_power : [liberty::number [expr {$total / ([llength $leakage] / 2)}]];"
+    }
+    if {[dict exists $cell ff]} {
+        set options [lrange [dict get $cell ff] 2 end]
+        lappend out "        ff (\"[lindex [dict get $cell ff] 0]\", \"[lindex [dict get $cell ff] 1]\") \{"
+        lappend out "            clocked_on : \"[dict get $options clocked_on]\";"
+        lappend out "            next_state : \"[dict get $options next_state]\";"
+        lappend out "        \}"
     }
 
     set supplies [dict get $cell supplies]
@@ -254,12 +320,52 @@ proc liberty::input_pin {indent pin info slews} {
     set fall [dict get $info fall_capacitance]
     set out [list "${pad}pin (\"$pin\") \{"]
     lappend out "$pad    direction : \"input\";"
+    if {[dict exists $info clock]} {
+        lappend out "$pad    clock : true;"
+    }
     lappend out "$pad    capacitance : [liberty::number [expr {($rise + $fall) / 2.0}]];"
     lappend out "$pad    rise_capacitance : [liberty::number $rise];"
     lappend out "$pad    fall_capacitance : [liberty::number $fall];"
     lappend out "$pad    max_transition : [liberty::number [lindex $slews end]];"
     lappend out "$pad    related_power_pin : \"VPWR\";"
     lappend out "$pad    related_ground_pin : \"VGND\";"
+    if {[dict exists $info constraints]} {
+        foreach group [dict get $info constraints] {
+            set template [liberty::template_name constraint [llength [dict get $group index1]] [llength [dict get $group index2]]]
+            lappend out "$pad    timing () \{"
+            lappend out "$pad        related_pin : \"[dict get $group related]\";"
+            lappend out "$pad        timing_type : \"[dict get $group type]\";"
+            foreach name {rise_constraint fall_constraint} {
+                lappend out [liberty::table [expr {$indent + 8}] $name $template \
+                    [dict get $group index1] [dict get $group index2] [dict get $group $name]]
+            }
+            lappend out "$pad    \}"
+        }
+    }
+
+    # min_pulse_width: rise_constraint is the high pulse, fall_constraint the low one
+    if {[dict exists $info widths]} {
+        set widths [dict get $info widths]
+        set template [liberty::template_name width [llength [dict get $widths index]]]
+        lappend out "$pad    timing () \{"
+        lappend out "$pad        related_pin : \"$pin\";"
+        lappend out "$pad        timing_type : \"min_pulse_width\";"
+        foreach {name level} {rise_constraint high fall_constraint low} {
+            lappend out [liberty::vector [expr {$indent + 8}] $name $template [dict get $widths index] [dict get $widths $level]]
+        }
+        lappend out "$pad    \}"
+    }
+    if {[dict exists $info power]} {
+        foreach group [dict get $info power] {
+            set template [liberty::template_name energy [llength [dict get $group index]]]
+            lappend out "$pad    internal_power () \{"
+            lappend out "$pad        when : \"[dict get $group when]\";"
+            foreach {name edge} {rise_power rise fall_power fall} {
+                lappend out [liberty::vector [expr {$indent + 8}] $name $template [dict get $group index] [dict get $group $edge]]
+            }
+            lappend out "$pad    \}"
+        }
+    }
     lappend out "$pad\}"
     return [join $out \n]
 }
@@ -360,6 +466,34 @@ proc liberty::attribute {items name} {
         }
     }
     error "no attribute $name"
+}
+
+# {index_1 values} of a table group of one index, with the count checked
+proc liberty::vector_values {group} {
+    set parts [dict create]
+    foreach item [lindex $group 3] {
+        if {[lindex $item 0] eq "complex"} {
+            set numbers {}
+            foreach argument [lindex $item 2] {
+                lappend numbers [lmap value [split $argument ,] {liberty::number [string trim $value]}]
+            }
+            dict set parts [lindex $item 1] $numbers
+        }
+    }
+    foreach name {index_1 values} {
+        if {![dict exists $parts $name]} {
+            error "table [lindex $group 1]: no $name"
+        }
+    }
+    if {[dict exists $parts index_2]} {
+        error "table [lindex $group 1]: an index_2 in a table of one index"
+    }
+    set index [lindex [dict get $parts index_1] 0]
+    set values [dict get $parts values]
+    if {[llength $values] != 1 || [llength [lindex $values 0]] != [llength $index]} {
+        error "table [lindex $group 1]: [llength [concat {*}$values]] values for [llength $index] index_1 values"
+    }
+    return [list $index [lindex $values 0]]
 }
 
 # {index_1 index_2 rows} of a table group, with every count checked

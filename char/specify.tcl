@@ -14,7 +14,8 @@ proc specify::cell_group {library name} {
 }
 
 # timing groups of a cell as {pin related sense type group}; a group with a
-# when is left out, since the one without it is the slowest side state
+# when is left out, since the one without it is the slowest side state, and
+# so are the timing checks
 proc specify::arcs {cell} {
     set list {}
     foreach pin [liberty::groups [lindex $cell 3] pin] {
@@ -26,11 +27,58 @@ proc specify::arcs {cell} {
             if {[catch {liberty::attribute $items timing_type} type]} {
                 set type combinational
             }
+            if {[specify::check_type $type]} {
+                continue
+            }
             lappend list [list [lindex $pin 2 0] [liberty::attribute $items related_pin] \
                 [liberty::attribute $items timing_sense] $type $timing]
         }
     }
     return $list
+}
+
+proc specify::check_type {type} {
+    return [regexp {^(setup|hold)_(rising|falling)$|^min_pulse_width$} $type]
+}
+
+# first entry of a table of one or two indexes
+proc specify::first {group} {
+    foreach item [lindex $group 3] {
+        if {[lindex $item 0] eq "complex" && [lindex $item 1] eq "index_2"} {
+            return [lindex [liberty::table_values $group] 2 0 0]
+        }
+    }
+    return [lindex [liberty::vector_values $group] 1 0]
+}
+
+# entry 1 of a timing check's table, from the library where it is greatest:
+# a setup or hold of a pin against its clock, or a pulse width of the clock
+proc specify::limit {libraries name pin related type table} {
+    set greatest {}
+    foreach library $libraries {
+        set cell [specify::cell_group $library $name]
+        foreach group [liberty::groups [lindex $cell 3] pin $pin] {
+            foreach timing [liberty::groups [lindex $group 3] timing] {
+                set items [lindex $timing 3]
+                if {[catch {liberty::attribute $items timing_type} found] || $found ne $type \
+                        || [liberty::attribute $items related_pin] ne $related} {
+                    continue
+                }
+                set tables [liberty::groups $items $table]
+                if {[llength $tables] != 1} {
+                    error "$name $type of $pin: no $table table"
+                }
+                set value [specify::first [lindex $tables 0]]
+                if {$greatest eq "" || $value > $greatest} {
+                    set greatest $value
+                }
+            }
+        }
+    }
+    if {$greatest eq ""} {
+        error "$name: no $type of $pin against $related in any library"
+    }
+    return $greatest
 }
 
 # entry (1, 1), the smallest slew and load, from the library where it is greatest: the slow corner
@@ -112,6 +160,15 @@ proc specify::module {name cell libraries source} {
     }
     lappend lines "`endif"
 
+    if {[dict exists $cell ff]} {
+        lassign [dict get $cell ff] state inverted
+        set options [lrange [dict get $cell ff] 2 end]
+        lappend lines "" "    reg $state;"
+        if {$inverted in [concat {*}[lmap {port info} [dict get $cell outputs] {cells::pins_in [dict get $info function]}]]} {
+            lappend lines "    wire $inverted = ~$state;"
+        }
+        lappend lines "" "    always @(posedge [dict get $options clocked_on])" "        $state <= [dict get $options next_state];"
+    }
     foreach {port info} [dict get $cell outputs] {
         set value [string map {! ~ + | * &} [dict get $info function]]
         if {[dict exists $info three_state]} {
@@ -137,10 +194,35 @@ proc specify::module {name cell libraries source} {
                 $rise $fall [lindex $to_z 0] $rise [lindex $to_z 1] $fall]
             continue
         }
-        set polarity [dict get {negative_unate -=> positive_unate +=> non_unate =>} $sense]
         set rise [specify::pick $libraries $name $pin $related cell_rise $type]
         set fall [specify::pick $libraries $name $pin $related cell_fall $type]
+        if {$type eq "rising_edge"} {
+            set data [dict get [lrange [dict get $cell ff] 2 end] next_state]
+            lappend paths [format "        (posedge %s => (%s +: %s)) = (%.3f, %.3f);" $related $pin $data $rise $fall]
+            continue
+        }
+        set polarity [dict get {negative_unate -=> positive_unate +=> non_unate =>} $sense]
         lappend paths [format "        (%s %s %s) = (%.3f, %.3f);" $related $polarity $pin $rise $fall]
+    }
+
+    # timing checks of a flop; Liberty's rise_constraint is that of a rising
+    # data edge, and of a high clock pulse
+    if {[dict exists $cell ff]} {
+        set options [lrange [dict get $cell ff] 2 end]
+        set clock [dict get $options clocked_on]
+        set data [dict get $options next_state]
+        foreach {table edge} {rise_constraint posedge fall_constraint negedge} {
+            set setup [specify::limit $libraries $name $data $clock setup_rising $table]
+            lappend paths [format "        \$setup(%s %s, posedge %s, %.3f);" $edge $data $clock $setup]
+        }
+        foreach {table edge} {rise_constraint posedge fall_constraint negedge} {
+            set hold [specify::limit $libraries $name $data $clock hold_rising $table]
+            lappend paths [format "        \$hold(posedge %s, %s %s, %.3f);" $clock $edge $data $hold]
+        }
+        foreach {table edge} {rise_constraint posedge fall_constraint negedge} {
+            set width [specify::limit $libraries $name $clock $clock min_pulse_width $table]
+            lappend paths [format "        \$width(%s %s, %.3f);" $edge $clock $width]
+        }
     }
     if {[llength $paths] > 0} {
         lappend lines "" "    specify" {*}$paths "    endspecify"

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any cell was drawn, and again by reading cases against the plan and the specification. Each finding is kept here with the failing case, its severity, the fix or the reason for none, and the test, run or issue that covers it. Findings R1 to R15 are those of the plan review. R16 was found when the first cells met the abutment check, and R17 is the first case of the second reading. R18 to R24 come from a review of the landed code, which included an independent simulation of zdg_inv_1 and faults planted in copies. R25 to R31 come from a review of the clocked-inverter leaf, zdg_clkinv_1 and zdg_dcdly_1 before they landed, with simulations of the extracted cells, Magic and KLayout runs on rows of them, and the planted fault built in a copy.
+The plan was reviewed before any cell was drawn, and again by reading cases against the plan and the specification. Each finding is kept here with the failing case, its severity, the fix or the reason for none, and the test, run or issue that covers it. Findings R1 to R15 are those of the plan review. R16 was found when the first cells met the abutment check, and R17 is the first case of the second reading. R18 to R24 come from a review of the landed code, which included an independent simulation of zdg_inv_1 and faults planted in copies. R25 to R31 come from a review of the clocked-inverter leaf, zdg_clkinv_1 and zdg_dcdly_1 before they landed, with simulations of the extracted cells, Magic and KLayout runs on rows of them, and the planted fault built in a copy. R32 to R36 come from a review of zdg_dfc2_1 before it landed, with transient runs of the extracted cell at both corners, Magic runs on the tile and on abutted copies, and OpenROAD placement, power straps and routing of eight copies.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,28 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - low
      - doc/sizing.rst marks its figures as schematic-level and gives the extracted ss threshold. doc/library.rst gives the area ratio. The ss threshold is not gated.
      - ``signoff sim signoff/zipdelaygen.toml vm_clkinv_1 --corner ss_n40C_0v50``.
+   * - R32
+     - zdg_dfc2_1 carries S, X and XB on met2 inside the cell. Power straps drawn on met2 across it short VPWR to S (eight copies, straps at a 25 um pitch), and a met2 pad of a met1-to-met4 via stack on the VPWR rail came 0.095 um from the S wire where it rose to y = 2.10 um over the Q pin. The router reported no violation in either case.
+     - high
+     - Every met2 shape of the cell now keeps 0.325 um from both rail centres (the piece over the Q pin runs at y 1.83 to 2.055 um), so a via stack on a rail clears it. A block must not draw met2 straps over zdg_dfc2_1, and doc/library.rst says so.
+     - the block flow and its routed check (issue 5).
+   * - R33
+     - CKP runs 19.3 um on met1 next to the VGND rail and CKN, 6.76 fF of wire on one balanced inverter. It is the slowest edge in the cell (414 ns rise at tt, 46.4 us at ss), and without those two capacitances the rising CLK to Q falls from 1161 to 837 ns at tt and from 115.3 to 80.6 us at ss.
+     - medium
+     - Not fixed in this release. A tile order that keeps the clocked inverters together, or CKP further from the rail, is the fix.
+     - flop_dfc2_1 and the CLK to Q tables report the delay as drawn.
+   * - R34
+     - S, X and XB return across the cell (4.12, 3.45 and 4.06 fF of wire), so the extracted flop is 2.2 to 2.4 times as slow as its schematic (922 and 1161 ns against 405 and 520 ns at tt). Without the wire on S alone the falling CLK to Q drops from 922 to 564 ns.
+     - medium
+     - Not fixed in this release. Mirroring the slave clocked inverter and keeper so that their outputs face the output inverter, and the same around XB, shortens the wires and would take met2 out of the cell.
+     - flop_dfc2_1 and the CLK to Q tables report the delay as drawn.
+   * - R35
+     - zdg_dfc2_1 is 55 sites (25.3 um, 60.2 um²), 3.0 times sky130_fd_sc_hd__dfxtp_1, against the plan's 30 to 40 sites. Between taps 13.8 um apart in the first and last rows it does not fit.
+     - low
+     - Taps at 60 sites in every row (R27) leave 59 sites between them. doc/library.rst gives the width, the ratio and its cause.
+     - the block flow of issue 5.
+   * - R36
+     - The thesis setup time (D at 80 % to X at 80 %) is 1.4 to 2.8 times the bisected capture boundary (tt, D rising: 176 against 122 ns; ss, D falling: 86.1 against 48.1 us), so it overstates the setup that a user needs.
+     - low
+     - The Liberty setup is the bisected boundary. The flop bench prints the thesis figure as the specification asks, and doc/library.rst relates the two.
+     - setup items of the sign-off's arcs check; flop_dfc2_1.

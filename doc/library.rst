@@ -29,6 +29,11 @@ Cells
      - A, E[0], Y, VPWR, VGND, VPB, VNB
      - 18 sites, 8.28 um
      - 19.706 um²
+   * - zdg_dfc2_1
+     - Q takes D at the rising edge of CLK
+     - CLK, D, Q, VPWR, VGND, VPB, VNB
+     - 55 sites, 25.30 um
+     - 60.214 um²
    * - zdg_tap_1
      - well ties
      - VPWR, VGND
@@ -45,6 +50,73 @@ Cells have no well taps of their own. zdg_tap_1 ties the nwell to VPWR and the s
 zdg_inv_1 takes 1.46 times the area of sky130_fd_sc_hd__inv_1 (3.754 um², 1.38 by 2.72 um) in spite of the lower row. The balance at 0.5 V needs three pMOS fingers, because the pfet_01v8 model at this length carries no more current in one wider finger. zdg_clkinv_1 is 5.98 um wide against 2.30 um for sky130_fd_sc_hd__einvp_1 (6.256 um²), which is 2.27 times the area. Its clocked inverter alone holds six pMOS fingers on one strip, three for the data and three for the clock (doc/sizing.rst), and its enable inverter is the balanced five-site inverter.
 
 zdg_clkinv_1 and zdg_dcdly_1 are tiled from the same two leaves. The enable inverter (inv, CLK or E[0] to CLKN) sits at the left and the clocked inverter (cinv) to its right. The gate of the clock nMOS has no contact of its own. Its poly runs under the p-diffusion gates to the left edge of the leaf, where the generator joins it to the poly of the enable inverter, so that the enable enters each finger at exactly one poly contact. CLKN runs back to the clock pMOS on met1. In the dcdly cells the fixed inverter sits at the right. Y of every finger joins it on met1 at y = 0.51 um, A of the last finger joins it on li1, and in a cell of more than one finger every other finger reaches A through a stack to a met2 line at y = 1.04 um. The procedure dcdly_recipe in gen/recipes.tcl draws a cell of any drive, with one E port for each bit of the drive. Only zdg_dcdly_1 is in the library so far. zdg_dcdly_2 (31 sites, 14.26 um) and zdg_dcdly_4 (57 sites, 26.22 um) were built from it in a trial run on 2026-12-19 and passed the sign-off's drc, lvs, lef and abutment checks, but they have no Liberty or benches yet. Y of zdg_clkinv_1 is a three-state output, which floats while CLK is low.
+
+Flip-flop
+---------
+
+zdg_dfc2_1 is the C²MOS master-slave flip-flop of the thesis (sections 3.5.3 and 4.3.4). Two inverters make the clock phases CKN and CKP from CLK, and four clocked inverters and two inverters hold and pass the data. While CLK is low the master clocked inverter drives X with the inverse of D, and the slave keeper holds S and Q. After the rising edge the master keeper closes the loop through X and XB, and the slave clocked inverter passes XB to S, from which the output inverter drives Q. Every gate has the sizes of the inv and cinv leaves, so every gate is balanced as they are. The schematic is leaf/dfc2.spice, 24 devices drawn as 48 fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate
+     - input
+     - output
+     - clock nMOS / clock pMOS
+   * - clock inverter
+     - CLK
+     - CKN
+     -
+   * - clock buffer
+     - CKN
+     - CKP
+     -
+   * - master clocked inverter
+     - D
+     - X
+     - CKN / CKP (on while CLK is low)
+   * - master inverter
+     - X
+     - XB
+     -
+   * - master keeper
+     - XB
+     - X
+     - CKP / CKN (on while CLK is high)
+   * - slave clocked inverter
+     - XB
+     - S
+     - CKP / CKN
+   * - output inverter
+     - S
+     - Q
+     -
+   * - slave keeper
+     - Q
+     - S
+     - CKN / CKP
+
+The tile leaf/dfc2.mag was drawn from copies of the inv and cinv geometry, with wiring of its own. From the left it holds the clock inverter, the clock buffer, the slave keeper, the output inverter, one routing site, the slave clocked inverter (mirrored), one site of clock contacts shared with the master keeper, the master keeper, the master inverter (mirrored), one site of clock contacts and the master clocked inverter. The gate of each clock nMOS runs on poly to a contact between the bands in a gap between gates, because no contact fits under the clock pMOS gates. CKN runs the length of the cell on met1 between the bands (y 0.925 to 1.155 um) and CKP on met1 over the n-diffusion (y 0.38 to 0.61 um). S, X and XB reach past other gates on met2, S and X at y 1.70 to 1.96 um and XB at y 1.30 to 1.56 um, and S rises to y 1.84 to 2.10 um over the Q pin. The master-latch node is labelled X, so that benches probe it as ``v(xdut.x)`` on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - access point
+   * - CLK
+     - li1
+     - (0.23, 0.85) um
+   * - D
+     - li1
+     - (23.69, 1.19) um
+   * - Q
+     - li1
+     - (8.51, 1.53) um
+
+No met1 lies over the access points and no met2 lies below them, so a router reaches each pin through met1 and a via to met2 that leaves the cell downwards.
+
+zdg_dfc2_1 takes 3.0 times the area of sky130_fd_sc_hd__dfxtp_1 (20.02 um², 7.36 by 2.72 um), where the plan expected 1.5 to 2.1 times. Its p-diffusion strip holds 36 fingers, because each balanced gate needs three pMOS fingers and each clocked inverter six, and three more sites hold clock contacts and routing. 52 of its 55 sites are the gates alone.
 
 Row template
 ------------
@@ -94,6 +166,9 @@ Leaves
    * - cinv
      - data nMOS and clock nMOS 0.45 um; data pMOS and clock pMOS 3 fingers each of 0.55 um
      - clocked inverter, data devices next to the rails, poly contacts for A and CLKN, the clock nMOS gate runs to the left edge
+   * - dfc2
+     - 12 nMOS of 0.45 um; 12 pMOS fingers of 0.515 um and 24 of 0.55 um
+     - C²MOS flip-flop in one tile, gates sized as inv and cinv, master-latch node labelled X
    * - tap
      - none
      - p+ tap with one contact to VGND, n+ tap with one contact to VPWR
@@ -217,4 +292,4 @@ The tie resistance is read from the layout by benches/tie.tcl, because the extra
 Using the library
 -----------------
 
-Rows use the unitzdg site (lef/unitzdg.lef) and may be flipped, so that neighbouring rows share rails. Every cell has VPWR and VGND rails in met1 across its whole width; the logic cells and zdg_fill_1 also have VPB on nwell and VNB on pwell, which zdg_tap_1 ties to the rails. Place a zdg_tap_1 so that no cell lies more than 15 um from one, and fill every gap with zdg_fill_1. Signal pins are on li1. A routed block that shows the flow is the subject of a later issue.
+Rows use the unitzdg site (lef/unitzdg.lef) and may be flipped, so that neighbouring rows share rails. Every cell has VPWR and VGND rails in met1 across its whole width; the logic cells and zdg_fill_1 also have VPB on nwell and VNB on pwell, which zdg_tap_1 ties to the rails. Place a zdg_tap_1 so that no cell lies more than 15 um from one, and fill every gap with zdg_fill_1. Signal pins are on li1. zdg_dfc2_1 has met2 inside, kept 0.325 um from both rail centres, so power straps must not run on met2 over it, while via stacks to higher straps on the rails clear it (design review R32). A routed block that shows the flow is the subject of a later issue.

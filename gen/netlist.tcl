@@ -86,6 +86,18 @@ proc cell_netlist {cell} {
         foreach port $ports {
             dict set connections $port [expr {[dict exists $map $port] ? [dict get $map $port] : $port}]
         }
+        # a mapped inner net keeps the name given, without the leaf prefix
+        set nets {}
+        foreach device $devices {
+            set model_index [lsearch -glob $device sky130_fd_pr__*]
+            lappend nets {*}[lrange $device 1 [expr {$model_index - 1}]]
+        }
+        dict for {net cell_net} $map {
+            if {$net ni $ports && $net ni $nets} {
+                error "$cell: leaf $name has no net $net"
+            }
+            dict set connections $net $cell_net
+        }
         lappend lines {*}[place_devices $name$index $ports $devices $connections]
         incr index
     }
@@ -93,14 +105,16 @@ proc cell_netlist {cell} {
     return [join $lines \n]\n
 }
 
-set cells [expr {$argc > 0 ? $argv : [dict keys $recipes]}]
-file mkdir [file join $root build cells]
-foreach cell $cells {
-    if {![dict exists $recipes $cell]} {
-        puts stderr "netlist: no recipe for $cell"
-        exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set cells [expr {$argc > 0 ? $argv : [dict keys $recipes]}]
+    file mkdir [file join $root build cells]
+    foreach cell $cells {
+        if {![dict exists $recipes $cell]} {
+            puts stderr "netlist: no recipe for $cell"
+            exit 1
+        }
+        set channel [open [file join $root build cells $cell.spice] w]
+        puts -nonewline $channel [cell_netlist $cell]
+        close $channel
     }
-    set channel [open [file join $root build cells $cell.spice] w]
-    puts -nonewline $channel [cell_netlist $cell]
-    close $channel
 }

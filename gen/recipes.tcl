@@ -98,6 +98,21 @@ proc dcdly_recipe {drive} {
 
 dict set recipes zdg_dcdly_1 [dcdly_recipe 1]
 
+# The flop is one leaf. Its master-latch node X keeps its name so that
+# benches can probe it.
+dict set recipes zdg_dfc2_1 {
+    kind logic
+    sites 55
+    leaves {{dfc2 0 {X X}}}
+    ports {CLK D VGND VNB VPB VPWR Q}
+    pins {
+        CLK {locali 0.23 0.85 input signal}
+        D {locali 23.69 1.19 input signal}
+        Q {locali 8.51 1.53 output signal}
+    }
+    class {CORE}
+}
+
 dict set recipes zdg_tap_1 {
     kind tap
     sites 1
@@ -120,6 +135,7 @@ dict set recipes zdg_fill_1 {
 set leaf_ports {
     inv {A Y VPWR VGND VPB VNB}
     cinv {A CLK CLKN Y VPWR VGND VPB VNB}
+    dfc2 {D CLK Q VPWR VGND VPB VNB}
     tap {VPWR VGND}
     fill {}
 }

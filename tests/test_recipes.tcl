@@ -33,3 +33,22 @@ check "grid test refuses a point off it" {list [on_grid 0.24 0.23 0.46] [on_grid
 foreach drive {0 -1 1.5 x {}} {
     fails "drive '$drive'" {dcdly_recipe $drive} "dcdly drive*is not a whole number of fingers"
 }
+
+# the flop keeps its master-latch node as X
+set flop [exec tclsh [file join $root gen netlist.tcl] zdg_dfc2_1]
+set flop_text [read [set channel [open [file join $root build cells zdg_dfc2_1.spice]]]][close $channel]
+check "flop devices" {llength [regexp -all -inline -line {^X\S+} $flop_text]} 48
+check "X on eight drains and four gates" {
+    regexp -all -line {^X\S+ (X \S+|\S+ X) } $flop_text
+} 12
+check "no prefixed X" {regexp {dfc20_X\M} $flop_text} 0
+source [file join $root gen netlist.tcl]
+set misnamed [dict replace $recipes zdg_dfc2_1 [dict replace [dict get $recipes zdg_dfc2_1] leaves {{dfc2 0 {XM X}}}]]
+fails "a map naming no net of the leaf" {
+    set recipes_kept $recipes
+    set recipes $misnamed
+    try {cell_netlist zdg_dfc2_1} finally {set recipes $recipes_kept}
+} "zdg_dfc2_1: leaf dfc2 has no net XM"
+check "a map naming a leaf port" {
+    regexp -line {^Xinv0_N CLKN CLK } [cell_netlist zdg_clkinv_1]
+} 1
