@@ -211,6 +211,8 @@ Each arc is simulated in every state of the other inputs that leaves the output 
 
 Y of zdg_clkinv_1 is three-state (``three_state : "!CLK"``). Its capacitance is measured with CLK low, as charge over swing with Y driven from outside. The enable arcs start with Y held at the rail opposite to the one it will reach, and the disable arcs end at the output 10 % of VDD off the rail that it leaves, with a pull resistor of 1 GΩ (tt) or 100 GΩ (ss) to the other rail. The disable delay is therefore set by the pull and grows with the load, and at the slowest slew and lightest load it is slightly negative (Y starts to move before CLK reaches 50 %). The sign-off does not re-simulate the disable arc, so tests/test_char_tristate.tcl compares it at one point with a plain transient deck of its own.
 
+zdg_dfc2_1 is written as an ``ff`` group with ``clocked_on : "CLK"`` and ``next_state : "D"``, and its characterisation is in char/sequential.tcl, one ngspice process for each corner. CLK to Q has 7 by 7 delay, slew and energy tables on the same axes as the other arcs. Setup and hold of D rising and falling, the minimum widths of CLK high and low, and the input energies of D and CLK have 3 by 3 or 3-point tables over the D and CLK slews (2, 55 and 1500 ns at tt, 100 ns, 3.5 us and 150 us at ss). Each constraint is found by bisection on the extracted cell. Before every trial a short clock pulse stores the opposite level, and a trial passes when Q crosses 50 % towards the new level within four times the CLK to Q delay of the table, stays there, and ends within 10 % of the rail. The passing end of the bracket is kept after eight halvings (about 5 ns at tt), and a bracket whose ends do not straddle the boundary stops the run. A deadline of twice the delay padded the setup by 22 % at tt, because the delay grows steeply near the boundary, and the sign-off's check that the cell fails 30 % short of each constraint needs the boundary itself. At the slowest CLK slew even the narrowest pulse that still reaches both rails is stored, so the width there is 1.01 times the full ramp (2525 ns at tt), an upper bound on the true minimum. Leakage is given in all eight states of CLK, D and Q, each reached by a transient that clocks Q in and then held quiet. The Verilog model stores D at the rising edge of CLK, and its ``$setup``, ``$hold`` and ``$width`` limits are the first entries of the slow corner's tables, like its delays.
+
 Results
 -------
 
@@ -282,6 +284,51 @@ The figures of the two tiled cells below were read from the committed lib/ files
    * - zdg_dcdly_1, capacitance of A
      - 5.72 fF
      - 5.45 fF
+
+The flip-flop figures below were read from the lib/ files and the sign-off report of commit 9255f08. Liberty entries are at the middle of each table (55 ns slews and 4 fF at tt, 3.5 us and 4 fF at ss), and the bench figures come from flop_dfc2_1, which drives D and CLK through two zdg_inv_1 each and loads Q with one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - zdg_dfc2_1
+     - tt_027C_0v50
+     - ss_n40C_0v50
+   * - switching threshold from D to X with CLK low (vm_dfc2_1, limit ±5 %)
+     - −0.001 %
+     - not gated
+   * - CLK to Q delay, Q rising and falling (Liberty)
+     - 1160 ns, 879 ns
+     - 114.7 us, 94.6 us
+   * - Q rise and fall slew (Liberty)
+     - 296 ns, 116 ns
+     - 33.1 us, 10.5 us
+   * - setup, D rising and falling (Liberty)
+     - 117 ns, 451 ns
+     - 4.19 us, 62.2 us
+   * - hold, D rising and falling (Liberty)
+     - −89 ns, −315 ns
+     - −0.36 us, −43.0 us
+   * - minimum width of CLK high and low (Liberty)
+     - 564 ns, 1254 ns
+     - 92.7 us, 146.0 us
+   * - capacitance of CLK and D
+     - 2.85 fF, 2.65 fF
+     - 2.73 fF, 2.52 fF
+   * - setup of the thesis, D at 80 % to X at 80 %, D rising and falling (flop_dfc2_1)
+     - 124.0 ns, 737.7 ns
+     - 7.29 us, 85.8 us
+   * - CLK at 80 % to Q at 80 %, Q rising and falling (flop_dfc2_1)
+     - 1268 ns, 923 ns
+     - 127.4 us, 100.0 us
+   * - static power, DL CL, DL CH, DH CL, DH CH (flop_dfc2_1)
+     - 0.902, 0.902, 0.990, 0.990 pW
+     - 1.52e-4, 1.52e-4, 1.44e-4, 1.43e-4 pW
+
+The two setup figures measure different things. The thesis figure is the delay of the master latch, from D at 80 % until X has moved 80 % of the way to its new level, with CLK far away. The Liberty setup is how late D (at 50 %) may arrive before CLK (at 50 %) and still be stored. The master closes only after CLK has passed the clock inverter and the clock buffer, and the keeper restores X once it has crossed its trip point, so the Liberty setup is the shorter one, by 6 % for a rising D and 39 % for a falling D at tt. The falling D is the slow case in both, because X then rises through the stacked pMOS of the master clocked inverter.
+
+With Q equal to D, static power does not depend on CLK. Each clocked inverter of a latch has a twin with the same input (the master and its keeper both read a low when D is low, and so do the slave and its keeper), and CLK only swaps which twin is enabled, while the clock inverter and the clock buffer swap their output levels. The bench's static power agrees with the Liberty leakage of the same state within 0.01 % at tt (0.902423 against 0.902426 pW for DL CL) and 0.2 % at ss, and tests/test_flop_second.tcl checks all four states at tt. The other four Liberty states, with Q opposite to D, reach 1.12 pW at tt.
+
+The extracted flop is 2.2 to 2.4 times as slow as its schematic, because S, X, XB and the clock lines carry 3.5 to 6.8 fF of wire each (design review R33 and R34).
 
 With the finger enabled, zdg_dcdly_1 rises 14 % faster at this point at tt, while the finger adds 59 % to the pull-up current at Y = VDD/2 (5.05 nA against 8.57 nA, from the simulations of design review R25 to R31). The finger also adds its drains to Y. How much of the difference that explains was not measured. The disable delay is set by the pull resistor of the measurement, so it is a figure of the characterisation set-up more than of the cell.
 

@@ -80,3 +80,24 @@ foreach state {dl_cl dh_ch} {
     near "static $state against the plain transient" {bench_figure $result static_${state}_pw} \
         [expr {-0.5 * [dict get $measured current_$state] * 1e12}] 0.02
 }
+
+# static power beside the Liberty leakage of the same state, from the
+# committed tt Liberty; with Q = D each bench state is one `when` of the cell
+set channel [open [file join $root lib zipdelaygen__tt_027C_0v50.lib] r]
+set liberty [read $channel]
+close $channel
+set start [string first {cell ("zdg_dfc2_1")} $liberty]
+check "flop in the tt Liberty" {expr {$start >= 0}} 1
+set leakage [dict create]
+foreach {- value when} [regexp -all -inline {leakage_power \(\) \{\s*value : (\S+);\s*when : "([^"]+)";} [string range $liberty $start end]] {
+    if {![dict exists $leakage $when]} {
+        dict set leakage $when $value
+    }
+}
+foreach {state when} {dl_cl !CLK&!D&!Q dl_ch CLK&!D&!Q dh_cl !CLK&D&Q dh_ch CLK&D&Q} {
+    near "static $state beside the Liberty leakage $when" {bench_figure $result static_${state}_pw} \
+        [dict get $leakage $when] 0.03
+}
+check "D states apart by more than the tolerance" {
+    expr {abs([dict get $leakage CLK&D&Q] / [dict get $leakage CLK&!D&!Q] - 1) > 0.06}
+} 1
