@@ -70,6 +70,19 @@ proc bench_child {variables args} {
     return [child {*}$command {*}$args]
 }
 
+# a figure that a bench printed as "name = value"; a failed run or a missing
+# figure is an error
+proc bench_figure {result name} {
+    lassign $result code output
+    if {$code != 0} {
+        error "bench exited with $code: $output"
+    }
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no $name in: $output"
+    }
+    return $value
+}
+
 # a netlist that signoff extract wrote; extraction output is never committed
 proc extracted {cell} {
     set path [file join $::root build extracted $cell.spice]

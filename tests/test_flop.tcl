@@ -76,17 +76,6 @@ proc flop_run {arguments {unset {}}} {
     return [bench_child [dict remove $variables {*}$unset] tclsh $bench {*}$arguments]
 }
 
-proc flop_figure {result name} {
-    lassign $result code output
-    if {$code != 0} {
-        error "bench exited with $code: $output"
-    }
-    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
-        error "no $name in: $output"
-    }
-    return $value
-}
-
 # Each output is a first-order lag with its own time constant for each edge,
 # reached at 80 % after ln 5 of them. The drivers add 5 ns of RC, whose 80 %
 # point lies 5 ns times ln 2.5 after the flop sees vdd/2.
@@ -94,10 +83,10 @@ set result [flop_run {standin_flop standin_inv}]
 set lag [expr {log(5)}]
 set driver [expr {5 * log(2.5)}]
 foreach {name tau} {tsu_rise 10 tsu_fall 30 tco_rise 50 tco_fall 20} {
-    near "stand-in $name" {flop_figure $result ${name}_ns} [expr {$tau * $lag - $driver}] 0.015
+    near "stand-in $name" {bench_figure $result ${name}_ns} [expr {$tau * $lag - $driver}] 0.015
 }
 foreach {name power} {dl_cl 0.5 dl_ch 0.75 dh_cl 2.5 dh_ch 2.75} {
-    near "stand-in static $name" {flop_figure $result static_${name}_pw} $power 1e-4
+    near "stand-in static $name" {bench_figure $result static_${name}_pw} $power 1e-4
 }
 check "probe and measurement decks" {
     lmap deck {probe/probe.spice measure/flop.spice} {file isfile [file join $scratch run $deck]}

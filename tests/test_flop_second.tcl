@@ -23,17 +23,6 @@ close $channel
 
 set result [bench_child [dict create SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist \
     SIGNOFF_DIR [file join $folder bench] SIGNOFF_VDD 0.5] tclsh [file join $root benches flop.tcl] zdg_dfc2_1 zdg_inv_1]
-proc bench_figure {result name} {
-    lassign $result code output
-    if {$code != 0} {
-        error "bench exited with $code: $output"
-    }
-    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
-        error "no $name in: $output"
-    }
-    return $value
-}
-
 # D changes at 15 and 30 us, CLK rises at 5, 20 and 35 us; then D low is
 # held from 10 us to 20 ms with CLK low, and D high from 20.02 to 40 ms with
 # CLK high. Gear, as in the bench, because trapezoidal integration leaves

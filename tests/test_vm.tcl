@@ -20,30 +20,19 @@ proc vm_run {arguments {unset {}}} {
     return [bench_child [dict remove $variables {*}$unset] tclsh $bench {*}$arguments]
 }
 
-proc vm_figure {result name} {
-    lassign $result code output
-    if {$code != 0} {
-        error "bench exited with $code: $output"
-    }
-    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
-        error "no $name in: $output"
-    }
-    return $value
-}
-
 # a threshold well under and one well over vdd/2, so that a flipped sense fails
 set result [vm_run {standin_inv A Y}]
-near "inverting stand-in, threshold" {vm_figure $result vm_v} 0.20 1e-3
-near "inverting stand-in, offset" {vm_figure $result offset_pct} -20.0 1e-3
+near "inverting stand-in, threshold" {bench_figure $result vm_v} 0.20 1e-3
+near "inverting stand-in, offset" {bench_figure $result offset_pct} -20.0 1e-3
 set result [vm_run {standin_buf A X}]
-near "non-inverting stand-in, threshold" {vm_figure $result vm_v} 0.32 1e-3
-near "non-inverting stand-in, offset" {vm_figure $result offset_pct} 28.0 1e-3
+near "non-inverting stand-in, threshold" {bench_figure $result vm_v} 0.32 1e-3
+near "non-inverting stand-in, offset" {bench_figure $result offset_pct} 28.0 1e-3
 check "one thread in the run folder" {
     string trim [read [set channel [open [file join $scratch run .spiceinit]]]][close $channel]
 } "set num_threads=1"
 
 # held inputs
-near "gate held high" {vm_figure [vm_run {standin_gated A Y E=1}] offset_pct} -20.0 1e-3
+near "gate held high" {bench_figure [vm_run {standin_gated A Y E=1}] offset_pct} -20.0 1e-3
 check "gate held low, no crossing" {lindex [vm_run {standin_gated A Y E=0}] 0} 1
 check "gate left floating" {lindex [vm_run {standin_gated A Y}] 0} 1
 
@@ -76,8 +65,8 @@ proc vm_run_netlist {netlist arguments} {
         SIGNOFF_NETLIST $netlist SIGNOFF_DIR $run SIGNOFF_VDD 0.5] tclsh $bench {*}$arguments]
 }
 
-near "inner net threshold" {vm_figure [vm_inner {standin_latch D xdut.X CLK=0}] vm_v} 0.22 1e-3
-near "inner net in lower case" {vm_figure [vm_inner {standin_latch d xdut.x clk=0}] offset_pct} -12.0 1e-3
+near "inner net threshold" {bench_figure [vm_inner {standin_latch D xdut.X CLK=0}] vm_v} 0.22 1e-3
+near "inner net in lower case" {bench_figure [vm_inner {standin_latch d xdut.x clk=0}] offset_pct} -12.0 1e-3
 check "inner net probed as in the schematic" {
     regexp {wrdata \S+ v\(xdut\.x\)} [read [set channel [open [file join $scratch run vm.spice]]]][close $channel]
 } 1
