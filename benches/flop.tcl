@@ -56,6 +56,23 @@ proc flop::alter {source edges ramp vdd} {
     return "alter @$source\[pwl\] = \[ [flop::pwl $edges $ramp $vdd] \]"
 }
 
+# control lines of one transient: both sources set to a sequence, a run of
+# the steps given, and its vectors written to data
+proc flop::transient {sequence ramp vdd step data vectors} {
+    set step [format %.6g $step]
+    return [list [flop::alter vd [dict get $sequence d] $ramp $vdd] \
+        [flop::alter vc [dict get $sequence clk] $ramp $vdd] \
+        "tran $step [format %.6g [dict get $sequence end]] 0 $step" \
+        "wrdata $data $vectors"]
+}
+
+proc flop::write_deck {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
 # instance line with the nodes of ports, by port name
 proc flop::instance {name cell ports nodes} {
     set line [list $name]
@@ -210,19 +227,11 @@ if {[catch {
 }
 lappend lines "" ".control" "set wr_singlescale" "set wr_vecnames"
 foreach slot $flop::probe_slots n [lsearch -all $flop::probe_slots *] {
-    set sequence [flop::sequence $slot]
-    set ramp [expr {$slot / 100.0}]
-    lappend lines [flop::alter vd [dict get $sequence d] $ramp $vdd]
-    lappend lines [flop::alter vc [dict get $sequence clk] $ramp $vdd]
-    set step [format %.6g [expr {$slot / 50.0}]]
-    lappend lines "tran $step [format %.6g [dict get $sequence end]] 0 $step"
-    lappend lines "wrdata [file join $folder probe_$n.dat] $vectors"
+    lappend lines {*}[flop::transient [flop::sequence $slot] [expr {$slot / 100.0}] $vdd \
+        [expr {$slot / 50.0}] [file join $folder probe_$n.dat] $vectors]
 }
 lappend lines ".endc" ".end"
-set deck [file join $folder probe.spice]
-set channel [open $deck w]
-puts $channel [join $lines \n]
-close $channel
+set deck [flop::write_deck [file join $folder probe.spice] $lines]
 
 if {[catch {
     bench::simulate $deck
@@ -255,21 +264,10 @@ set plan [flop::static_plan $slot $hold]
 
 set lines [flop::circuit "delay and static power of $cell" $header $netlist $cell $inverter $flop_ports $inverter_ports]
 lappend lines "" ".control" "set wr_singlescale" "set wr_vecnames"
-lappend lines [flop::alter vd [dict get $sequence d] $ramp $vdd]
-lappend lines [flop::alter vc [dict get $sequence clk] $ramp $vdd]
-set step [format %.6g [expr {$slot / 500.0}]]
-lappend lines "tran $step [format %.6g [dict get $sequence end]] 0 $step"
-lappend lines "wrdata $delay_data $vectors"
-lappend lines [flop::alter vd [dict get $plan d] $ramp $vdd]
-lappend lines [flop::alter vc [dict get $plan clk] $ramp $vdd]
-set step [format %.6g [expr {$hold / 100.0}]]
-lappend lines "tran $step [format %.6g [dict get $plan end]] 0 $step"
-lappend lines "wrdata $static_data $vectors i(vfgnd)"
+lappend lines {*}[flop::transient $sequence $ramp $vdd [expr {$slot / 500.0}] $delay_data $vectors]
+lappend lines {*}[flop::transient $plan $ramp $vdd [expr {$hold / 100.0}] $static_data "$vectors i(vfgnd)"]
 lappend lines ".endc" ".end"
-set deck [file join $folder flop.spice]
-set channel [open $deck w]
-puts $channel [join $lines \n]
-close $channel
+set deck [flop::write_deck [file join $folder flop.spice] $lines]
 
 if {[catch {
     bench::simulate $deck

@@ -70,6 +70,15 @@ proc bench_child {variables args} {
     return [child {*}$command {*}$args]
 }
 
+# a deck from its lines, in a folder made for it
+proc write_deck {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
 # a figure that a bench printed as "name = value"; a failed run or a missing
 # figure is an error
 proc bench_figure {result name} {

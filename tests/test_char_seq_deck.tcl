@@ -9,14 +9,6 @@ set corners [toml::get [toml::read [file join $root signoff zipdelaygen.limits.t
 set cell [cells::get zdg_dfc2_1]
 set pins [sequential::pins zdg_dfc2_1 $cell]
 
-proc write_deck {path lines} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
-}
-
 proc corner_named {name} {
     foreach corner $::corners {
         if {[dict get $corner name] eq $name} {

@@ -16,14 +16,6 @@ set pull [dict get $char::grids tt_027C_0v50 pull]
 set cell [cells::get zdg_clkinv_1]
 set job [char::deck zdg_clkinv_1 $cell $corner $header $netlist [file join $scratch char]]
 
-proc write_deck {path lines} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
-}
-
 # Second simulation of the disable arc: a plain transient with .meas, both
 # edges side by side, each pull a conductance to the other rail instead of
 # a resistor, CLK falling over 30 ns (18 ns from 20 to 80 %).
