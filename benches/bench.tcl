@@ -25,41 +25,12 @@ proc bench::simulate {deck} {
     return [file rootname $deck].log
 }
 
-# lines of one subcircuit's body, continuation lines joined
-proc bench::subckt_body {path cell} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read netlist $path"
-    }
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text " " text
-    set body {}
-    set inside 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {!$inside} {
-            if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
-                set inside 1
-            }
-            continue
-        }
-        if {$first eq ".ends"} {
-            return $body
-        }
-        if {$first ne "" && [string index $first 0] ni {* .}} {
-            lappend body $words
-        }
-    }
-    error [expr {$inside ? "no .ends for $cell in $path" : "no .subckt $cell in $path"}]
-}
-
 # nets that the devices of a subcircuit name, in lower case; parameters,
 # values and model names come along, which only matters to a name that
 # no device uses
 proc bench::subckt_nets {path cell} {
     set nets [dict create]
-    foreach words [bench::subckt_body $path $cell] {
+    foreach words [ngspice::subckt_body $path $cell] {
         foreach word [lrange $words 1 end] {
             if {[regexp {[={}()]} $word]} {
                 break
@@ -74,7 +45,7 @@ proc bench::subckt_nets {path cell} {
 # (M lines, and X lines of a *fet* model) and the output of a B or E source
 proc bench::driven_nets {path cell} {
     set driven [dict create]
-    foreach words [bench::subckt_body $path $cell] {
+    foreach words [ngspice::subckt_body $path $cell] {
         set kind [string tolower [string index [lindex $words 0] 0]]
         if {$kind eq "m" || ($kind eq "x" && [string match -nocase *fet* [lindex $words 5]])} {
             set nets [list [lindex $words 1] [lindex $words 3]]

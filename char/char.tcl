@@ -620,9 +620,37 @@ proc char::main {arguments} {
             lappend decks [dict get $job deck]
         }
     }
-
     set seconds [ngspice::run $decks [dict get $options --jobs]]
-    foreach deck $decks {
+
+    # flop searches take their brackets and time steps from the CLK to Q tables
+    set searches [dict create]
+    set more {}
+    foreach name $names {
+        set cell [cells::get $name]
+        if {![dict exists $cell ff]} {
+            continue
+        }
+        set netlist [char::netlist [dict get $options --netlists] $name]
+        foreach corner $corners {
+            set corner_name [dict get $corner name]
+            set job [dict get $jobs $name $corner_name]
+            set values [ngspice::measurements [file rootname [dict get $job deck]].log [dict get $job names]]
+            set grid [char::grid $corner]
+            set list [sequential::searches $grid [sequential::references "$name at $corner_name" $values $grid]]
+            puts [sequential::resolution_text "$name at $corner_name" $list]
+            set header [ngspice::header $corner $spice $::env(PDK_ROOT)]
+            set folder [file join $work $name $corner_name]
+            set search_jobs {}
+            dict for {group members} [sequential::groups $list] {
+                set search_job [sequential::search_deck $name $cell $corner $header $netlist $folder $group $members]
+                lappend search_jobs $search_job
+                lappend more [dict get $search_job deck]
+            }
+            dict set searches $name $corner_name $search_jobs
+        }
+    }
+    set seconds [dict merge $seconds [ngspice::run $more [dict get $options --jobs]]]
+    foreach deck [concat $decks $more] {
         puts [format "%-60s %6.1f s" $deck [dict get $seconds $deck]]
     }
 
@@ -636,7 +664,8 @@ proc char::main {arguments} {
                 footprint [dict get $cell footprint] physical [dict exists $cell physical] \
                 supplies [cells::supplies $cell] leakage {} inputs {} outputs {} timing {}]
             if {[dict exists $cell ff]} {
-                set entry [dict merge $entry [sequential::figures $name $cell $corner [dict get $jobs $name $corner_name]]]
+                set entry [dict merge $entry [sequential::figures $name $cell $corner [dict get $jobs $name $corner_name] \
+                    [dict get $searches $name $corner_name]]]
             } elseif {![dict exists $cell physical]} {
                 set entry [dict merge $entry [char::figures $name $cell $corner [dict get $jobs $name $corner_name]]]
             }

@@ -81,6 +81,35 @@ proc ngspice::measurements {log names} {
     return $result
 }
 
+# lines of one subcircuit's body, continuation lines joined
+proc ngspice::subckt_body {path cell} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read netlist $path"
+    }
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+    set body {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+                set inside 1
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            return $body
+        }
+        if {$first ne "" && [string index $first 0] ni {* .}} {
+            lappend body $words
+        }
+    }
+    error [expr {$inside ? "no .ends for $cell in $path" : "no .subckt $cell in $path"}]
+}
+
 # ports of a subcircuit as written, continuation lines joined
 proc ngspice::subckt_ports {path name} {
     if {[catch {open $path r} channel]} {

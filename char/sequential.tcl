@@ -3,19 +3,22 @@ namespace eval sequential {}
 # grid slews of the constraint, pulse-width and input energy tables
 set sequential::points {0 3 6}
 
-# halvings of each bisection once both ends of its bracket are tried
-set sequential::halvings 8
+# setup and hold where CLK to Q has grown by push_out over its settled
+# value; every search ends under resolution of that CLK to Q, with
+# bracket_steps time steps in its last bracket
+set sequential::push_out 0.1
+set sequential::resolution 0.01
+set sequential::bracket_steps 10
 
-# Q of a trial must pass 50 % within this many CLK-to-Q delays of the clock
-# edge; the delay is that of the table at the same clock slew and the middle
-# load. Near the boundary the delay grows without bound, and at four times
-# it the data edge lies within a few percent of the point where the flop
-# stores the other level.
-set sequential::late 4.0
+# most that CLK to Q with D settled in a search may differ from its table
+set sequential::settled_error 0.05
 
-# time steps per settling time of Q (per phase for constraint trials):
-# delay tables, bisection trials, input runs
-set sequential::steps {delay 200 trial 70 input 200}
+# Q of a pulse trial must pass 50 % within this many CLK to Q delays of the
+# last clock edge; near the narrowest pulse the delay grows without bound
+set sequential::pulse_late 2.0
+
+# time steps per settling time of Q: delay tables, input runs
+set sequential::steps {delay 200 input 200}
 
 # Leakage is averaged over the second half of a quiet time this long (s)
 # after the state is clocked in. The nodes between two off devices settle
@@ -35,17 +38,6 @@ proc sequential::ramp {slew} {
 proc sequential::settle {grid load} {
     set settle [dict get $grid settle]
     return [expr {max([dict get $settle rise], [dict get $settle fall]) * ($load + 10) * 1e-9}]
-}
-
-# time unit of a constraint trial: both ramps twice, and the settling of Q
-proc sequential::phase {grid clock data load} {
-    return [expr {2 * $clock + 2 * $data + [sequential::settle $grid $load]}]
-}
-
-# time after the clock edge of a trial, long enough for the deadline and a
-# settled Q after it
-proc sequential::tail {clock settle} {
-    return [expr {2.5 * $clock + 1.5 * $settle}]
 }
 
 proc sequential::pins {name cell} {
@@ -109,37 +101,36 @@ proc sequential::source {node points} {
 
 # Pass test of one trial, in ngspice's control language, leaving 1 or 0 in
 # vector result. The trial passes when Q (node) has crossed 50 % towards
-# level by the deadline (a vector), stays past 50 % until finish, and ends
-# within 10 % of that rail. A capture later than the deadline is a failure.
+# level by the deadline, stays past 50 % until finish, and ends within 10 %
+# of that rail. deadline and finish are vectors.
 proc sequential::capture {result node level deadline finish vdd} {
     set half [char::value [expr {0.5 * $vdd}]]
-    set finish [char::value $finish]
     set lines [list "if $deadline ge $finish" "echo Error: deadline of $result past the end of its run" "end"]
     if {$level} {
-        lappend lines "meas tran ${result}_worst min v($node) from=\$&$deadline to=$finish"
-        lappend lines "meas tran ${result}_last find v($node) at=$finish"
+        lappend lines "meas tran ${result}_worst min v($node) from=\$&$deadline to=\$&$finish"
+        lappend lines "meas tran ${result}_last find v($node) at=\$&$finish"
         lappend lines "let $result = (${result}_worst gt $half) and (${result}_last gt [char::value [expr {0.9 * $vdd}]])"
     } else {
-        lappend lines "meas tran ${result}_worst max v($node) from=\$&$deadline to=$finish"
-        lappend lines "meas tran ${result}_last find v($node) at=$finish"
+        lappend lines "meas tran ${result}_worst max v($node) from=\$&$deadline to=\$&$finish"
+        lappend lines "meas tran ${result}_last find v($node) at=\$&$finish"
         lappend lines "let $result = (${result}_worst lt $half) and (${result}_last lt [char::value [expr {0.1 * $vdd}]])"
     }
     return $lines
 }
 
-# Bisection between a failing lower and a passing upper value. trial is a
-# command prefix that takes the name of the vector to try and returns lines
-# that set vector pass. Both ends are tried first, and the halvings run only
-# if the upper passes and the lower fails; upper_TAG and lower_TAG print
-# their verdicts and high_TAG the least passing value found.
-proc sequential::bisect {tag lower upper trial} {
+# Bisection between a failing lower and a passing upper value, halved count
+# times. trial is a command prefix that takes the name of the vector to try
+# and returns lines that set vector pass. Both ends are tried first, and the
+# halvings run only if the upper passes and the lower fails; upper_TAG and
+# lower_TAG print their verdicts and high_TAG the least passing value found.
+proc sequential::bisect {tag lower upper count trial} {
     set value value_$tag
     set lines [list "let $value = [char::value $upper]"]
     lappend lines {*}[{*}$trial $value] "let upper_$tag = pass"
     lappend lines "let $value = [char::value $lower]"
     lappend lines {*}[{*}$trial $value] "let lower_$tag = pass"
     lappend lines "let low_$tag = [char::value $lower]" "let high_$tag = [char::value $upper]"
-    lappend lines "if upper_$tag and not lower_$tag" "repeat $sequential::halvings"
+    lappend lines "if upper_$tag and not lower_$tag" "repeat $count"
     lappend lines "let $value = (low_$tag + high_$tag) / 2"
     lappend lines {*}[{*}$trial $value]
     lappend lines "if pass" "let high_$tag = $value" "else" "let low_$tag = $value" "end"
@@ -151,33 +142,113 @@ proc sequential::bisect {tag lower upper trial} {
 # vectors that must outlive the plot of one transient: ngspice keeps those
 # made before the first analysis
 proc sequential::persistent {tag} {
-    return [lmap name {value upper lower low high} {string cat "let ${name}_$tag = 0"}]
+    return [lmap name {value upper lower low high settled} {string cat "let ${name}_$tag = 0"}]
 }
 
-# bisections of one cell at one corner: setup and hold of each data edge at
-# every pair of data and clock slews, then high and low pulses for each Q edge
-proc sequential::bisections {grid} {
+# least count of halvings that brings span under the resolution of delay
+proc sequential::halvings {span delay} {
+    if {![string is double -strict $span] || ![string is double -strict $delay] || !($span > 0) || !($delay > 0)} {
+        error "a search needs a span and a CLK to Q above zero, not $span s and $delay s"
+    }
+    set count 0
+    while {$span / 2.0 ** $count >= $sequential::resolution * $delay} {
+        incr count
+    }
+    return $count
+}
+
+# settled CLK to Q and Q slew in s at the middle load, by Q edge and clock
+# point, from the values of a deck with the delay tables
+proc sequential::references {title values grid} {
+    set slews [dict get $grid slews]
+    set middle_load [lindex [char::middle $grid] 1]
+    set references [dict create]
+    foreach edge {rise fall} {
+        foreach point $sequential::points {
+            set delay [dict get $values delay_${edge}_${point}_$middle_load]
+            set slew [dict get $values slew_${edge}_${point}_$middle_load]
+            if {!($delay > 0) || !($slew > 0)} {
+                error "$title: CLK to Q $edge at a clock slew of [lindex $slews $point] ns is $delay s with a slew of $slew s"
+            }
+            dict set references $edge $point [dict create delay $delay slew $slew]
+        }
+    }
+    return $references
+}
+
+# Searches of one cell at one corner: setup and hold of each D edge at every
+# pair of data and clock slews, then high and low pulses for each Q edge.
+# A constraint's bracket spans the slower CLK to Q and the whole D ramp
+# either side of the clock edge, because the master can be slower for D
+# falling than Q is for its fall; a pulse's runs from none to the ramp and
+# twice CLK to Q.
+proc sequential::searches {grid references} {
     set slews [dict get $grid slews]
     set list {}
     foreach kind {setup hold} {
         foreach edge {rise fall} {
-            foreach data $sequential::points k1 [lsearch -all $sequential::points *] {
-                foreach clock $sequential::points k2 [lsearch -all $sequential::points *] {
-                    lappend list [dict create tag ${kind}_${edge}_${k1}_$k2 kind $kind edge $edge \
-                        data_slew [lindex $slews $data] clock_slew [lindex $slews $clock] point $clock row $k1 column $k2]
+            set output [expr {($kind eq "setup") == ($edge eq "rise") ? "rise" : "fall"}]
+            foreach data $sequential::points row [lsearch -all $sequential::points *] {
+                foreach clock $sequential::points column [lsearch -all $sequential::points *] {
+                    set reference [dict get $references $output $clock]
+                    set slower [expr {max([dict get $references rise $clock delay], [dict get $references fall $clock delay])}]
+                    set span [expr {$slower + [sequential::ramp [lindex $slews $data]]}]
+                    lappend list [sequential::search ${kind}_${edge}_${row}_$column $kind $edge $output \
+                        [lindex $slews $data] [lindex $slews $clock] $clock $row $column $reference $slower [expr {-$span}] $span]
                 }
             }
         }
     }
     foreach kind {high low} {
         foreach edge {rise fall} {
-            foreach clock $sequential::points k [lsearch -all $sequential::points *] {
-                lappend list [dict create tag ${kind}_${edge}_$k kind $kind edge $edge \
-                    data_slew [lindex $slews $clock] clock_slew [lindex $slews $clock] point $clock row $k column 0]
+            foreach clock $sequential::points row [lsearch -all $sequential::points *] {
+                set reference [dict get $references $edge $clock]
+                set slower [expr {max([dict get $references rise $clock delay], [dict get $references fall $clock delay])}]
+                set slew [lindex $slews $clock]
+                set widest [expr {[sequential::ramp $slew] + 2 * [dict get $reference delay]}]
+                lappend list [sequential::search ${kind}_${edge}_$row $kind $edge $edge $slew $slew $clock $row 0 \
+                    $reference $slower 0.0 $widest]
             }
         }
     }
     return $list
+}
+
+proc sequential::search {tag kind edge output data_slew clock_slew point row column reference slower lower upper} {
+    set delay [dict get $reference delay]
+    set count [sequential::halvings [expr {$upper - $lower}] $delay]
+    set last [expr {($upper - $lower) / 2.0 ** $count}]
+    return [dict create tag $tag kind $kind edge $edge output $output data_slew $data_slew clock_slew $clock_slew \
+        point $point row $row column $column delay $delay slower $slower output_slew [dict get $reference slew] \
+        lower $lower upper $upper halvings $count last $last step [expr {$last / $sequential::bracket_steps}]]
+}
+
+# range of halvings, last bracket and time step of the searches, as a line
+proc sequential::resolution_text {title searches} {
+    set parts {}
+    foreach kinds {{setup hold} {high low}} label {constraints pulses} {
+        set chosen [lmap search $searches {expr {[dict get $search kind] in $kinds ? $search : [continue]}}]
+        if {[llength $chosen] == 0} {
+            continue
+        }
+        set counts [lmap search $chosen {dict get $search halvings}]
+        set shares [lmap search $chosen {expr {100 * [dict get $search last] / [dict get $search delay]}}]
+        set steps [lmap search $chosen {expr {[dict get $search step] * 1e9}}]
+        lappend parts [format "%s halved %d to %d times, last bracket %.3g to %.3g %% of CLK to Q, time step %.4g to %.4g ns" \
+            $label [tcl::mathfunc::min {*}$counts] [tcl::mathfunc::max {*}$counts] [tcl::mathfunc::min {*}$shares] \
+            [tcl::mathfunc::max {*}$shares] [tcl::mathfunc::min {*}$steps] [tcl::mathfunc::max {*}$steps]]
+    }
+    return "$title: [join $parts {; }]"
+}
+
+# searches of a deck, by kind and by D edge for the constraints
+proc sequential::groups {searches} {
+    set groups [dict create]
+    foreach search $searches {
+        set kind [dict get $search kind]
+        dict lappend groups [expr {$kind in {setup hold} ? "${kind}_[dict get $search edge]" : $kind}] $search
+    }
+    return $groups
 }
 
 # leakage states, clock first, with the output last
@@ -220,57 +291,226 @@ proc sequential::context {name cell corner netlist} {
 }
 
 # Deck of one flop at one corner, one ngspice process: the CLK to Q tables,
-# leakage, input runs and the bisections, in that order, since the
-# bisections take their deadlines from the tables. parts may leave some out.
-proc sequential::deck {name cell corner header netlist folder {parts {delay leakage input constraint pulse}}} {
+# leakage and input runs. parts may leave some out.
+proc sequential::deck {name cell corner header netlist folder {parts {delay leakage input}}} {
     set context [sequential::context $name $cell $corner $netlist]
     dict with context {}
-    set bisections {}
-    foreach bisection [sequential::bisections $grid] {
-        if {[dict get {setup constraint hold constraint high pulse low pulse} [dict get $bisection kind]] in $parts} {
-            lappend bisections $bisection
-        }
-    }
 
-    set lines [list "$name at [dict get $corner name], written by char/sequential.tcl"]
-    lappend lines [string trimright $header]
-    lappend lines ".include [file normalize $netlist]"
-    lappend lines {*}[dict get $wiring sources]
-    lappend lines "xdut [dict get $wiring nodes] $name"
+    set lines [sequential::head $context $corner $header $netlist ""]
     lappend lines "v$clock $clock 0 dc 0 pwl(0 0 1e-9 0)" "v$data $data 0 dc 0 pwl(0 0 1e-9 0)"
     lappend lines "cl $out 0 1e-15"
     lappend lines ".control"
-    lappend lines "let pass = 0"
-    foreach point [lsort -unique $sequential::points] {
-        lappend lines "let reference_rise_$point = 0" "let reference_fall_$point = 0"
-    }
-    foreach bisection $bisections {
-        lappend lines {*}[sequential::persistent [dict get $bisection tag]]
-    }
 
     set names {}
-    foreach part {delay leakage input} {
-        if {$part in $parts} {
-            lassign [sequential::${part}_part $context] more found
-            lappend lines {*}$more
-            lappend names {*}$found
+    foreach part $parts {
+        if {$part ni {delay leakage input}} {
+            error "no part $part in a deck of a flop"
         }
-    }
-    set planned {}
-    foreach bisection $bisections {
-        lassign [sequential::bisection_part $context $bisection] more bisection
+        lassign [sequential::${part}_part $context] more found
         lappend lines {*}$more
-        lappend names upper_[dict get $bisection tag] lower_[dict get $bisection tag] high_[dict get $bisection tag]
-        lappend planned $bisection
+        lappend names {*}$found
     }
     lappend lines ".endc" ".end"
 
     set path [file join $folder $name.spice]
-    file mkdir $folder
+    sequential::write $path $lines
+    return [dict create deck $path names $names pins $pins parts $parts]
+}
+
+# title, models, netlist, supplies and the cell
+proc sequential::head {context corner header netlist what} {
+    dict with context {}
+    set lines [list "$name at [dict get $corner name], ${what}written by char/sequential.tcl"]
+    lappend lines [string trimright $header] ".include [file normalize $netlist]"
+    lappend lines {*}[dict get $wiring sources] "xdut [dict get $wiring nodes] $name"
+    return $lines
+}
+
+proc sequential::write {path lines} {
+    file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
-    return [dict create deck $path names $names pins $pins bisections $planned parts $parts]
+}
+
+# Deck of some searches of one flop at one corner. The flop is first taken
+# through its context: Q held at its level through the operating point, a
+# clock pulse of fast edges 1.5 slower CLK to Q wide, and CLK low for 2.5
+# CLK to Q. The nodes between stacked devices keep the level of the last
+# clock phase for milliseconds, and a start from the operating point alone
+# leaves them at their leakage level, which made CLK to Q up to 5 % shorter
+# near the push-out. Every trial then starts from the operating point with
+# each node of the cell held at its level at the end of the context by a
+# source of 1 mS, released before the first edge. Each setup and hold search
+# first measures CLK to Q with D long settled at its own time step.
+proc sequential::search_deck {name cell corner header netlist folder group searches} {
+    set context [sequential::context $name $cell $corner $netlist]
+    dict with context {}
+    set inner [sequential::inner_nodes $netlist $name]
+
+    set lines [sequential::head $context $corner $header $netlist "$group searches "]
+    lappend lines "v$clock $clock ${clock}_back dc 0 pwl(0 0 1 0)" "v${clock}_back ${clock}_back 0 dc 0 pwl(0 0 1 0)"
+    lappend lines "v$data $data 0 dc 0 pwl(0 0 1 0)"
+    lappend lines "cl $out 0 [char::value [expr {$load * 1e-15}]]"
+    lappend lines "vpreset preset 0 dc 0" "vrelease release 0 dc 1 pwl(0 1 1 1)" "vtransplant transplant 0 dc 0 pwl(0 0 1 0)"
+    lappend lines "bpreset $out 0 i = (v($out) - v(preset)) * v(release) * 1e-3"
+    foreach node $inner {
+        lappend lines "vhold_$node hold_$node 0 dc 0"
+        lappend lines "bhold_$node xdut.$node 0 i = (v(xdut.$node) - v(hold_$node)) * v(transplant) * 1e-3"
+    }
+    lappend lines ".control" "let pass = 0"
+
+    set contexts [dict create]
+    foreach search $searches {
+        dict set contexts [sequential::context_key $search] [sequential::context_of $search]
+        if {[dict get $search kind] in {setup hold}} {
+            dict set contexts [join [sequential::settled_of $search] ""] [sequential::settled_of $search]
+        }
+    }
+    foreach key [dict keys $contexts] {
+        lappend lines {*}[lmap node [concat $inner [list $out]] {string cat "let context_${key}_$node = 0"}]
+    }
+    foreach search $searches {
+        lappend lines {*}[sequential::persistent [dict get $search tag]]
+    }
+
+    set slower [tcl::mathfunc::max {*}[lmap search $searches {dict get $search slower}]]
+    set step [tcl::mathfunc::min {*}[lmap search $searches {dict get $search step}]]
+    dict for {key levels} $contexts {
+        lappend lines {*}[sequential::context_run $context $levels $key $inner $slower $step]
+    }
+
+    set names {}
+    foreach search $searches {
+        set tag [dict get $search tag]
+        set start [expr {10 * [dict get $search step]}]
+        set release "\[ 0 1 [char::value [expr {5 * [dict get $search step]}]] 0 1 0 \]"
+        lappend lines "alter @vrelease\[pwl\] = $release" "alter @vtransplant\[pwl\] = $release"
+        if {[dict get $search kind] in {setup hold}} {
+            lappend lines {*}[sequential::transplant [join [sequential::settled_of $search] ""] $inner $out]
+            lappend lines {*}[sequential::settled_trial $context $search $start]
+            lappend names settled_$tag
+        }
+        lappend lines {*}[sequential::transplant [sequential::context_key $search] $inner $out]
+        set trial [list sequential::[dict get {setup constraint hold constraint high pulse low pulse} [dict get $search kind]]_trial \
+            $context $search $start]
+        lappend lines {*}[sequential::bisect $tag [dict get $search lower] [dict get $search upper] \
+            [dict get $search halvings] $trial]
+        lappend names upper_$tag lower_$tag high_$tag
+    }
+    lappend lines ".endc" ".end"
+
+    set path [file join $folder ${name}_$group.spice]
+    sequential::write $path $lines
+    return [dict create deck $path names $names searches $searches]
+}
+
+# levels of the context of a search: Q, D in the clock pulse, D after it,
+# when D moves (none, after the pulse or while CLK is high) and CLK at the end
+proc sequential::context_of {search} {
+    set rise [expr {[dict get $search edge] eq "rise"}]
+    switch [dict get $search kind] {
+        setup {
+            return [list [expr {!$rise}] [expr {!$rise}] [expr {!$rise}] none 0]
+        }
+        hold {
+            return [list $rise $rise [expr {!$rise}] after 0]
+        }
+        high {
+            return [list [expr {!$rise}] [expr {!$rise}] $rise after 0]
+        }
+        low {
+            return [list [expr {!$rise}] [expr {!$rise}] $rise during 1]
+        }
+    }
+    error "no context for a search of kind [dict get $search kind]"
+}
+
+# context of the settled trial: D moves to the level to store after the
+# clock pulse, which stored the other level
+proc sequential::settled_of {search} {
+    set stored [expr {[dict get $search output] eq "rise"}]
+    return [list [expr {!$stored}] [expr {!$stored}] $stored after 0]
+}
+
+proc sequential::context_key {search} {
+    return [join [sequential::context_of $search] ""]
+}
+
+# the context run, which leaves the level of every node in context_KEY_NODE
+proc sequential::context_run {context levels key inner slower step} {
+    dict with context {}
+    lassign $levels stored first last moves high
+    set top [char::value $vdd]
+    set rising [expr {10 * $step + $fast / 2}]
+    set falling [expr {$rising + 1.5 * $slower}]
+    set moved [dict get [dict create none 0 after [expr {$falling + 0.1 * $slower}] \
+        during [expr {($rising + $falling) / 2}]] $moves]
+    set snapshot [expr {$high ? $falling : $falling + 2.5 * $slower}]
+
+    set lines [list "alter @vrelease\[pwl\] = \[ 0 1 [char::value [expr {5 * $step}]] 0 1 0 \]"]
+    lappend lines "alter @vtransplant\[pwl\] = \[ 0 0 1 0 \]" "alter @vpreset\[dc\] = [sequential::level $vdd $stored]"
+    set clock_points [list 0 0 [char::value [expr {$rising - $fast / 2}]] 0 [char::value [expr {$rising + $fast / 2}]] $top]
+    if {!$high} {
+        lappend clock_points [char::value [expr {$falling - $fast / 2}]] $top [char::value [expr {$falling + $fast / 2}]] 0
+    }
+    lappend clock_points 1 [expr {$high ? $top : 0}]
+    lappend lines "alter @v$clock\[dc\] = 0" "alter @v$clock\[pwl\] = \[ $clock_points \]" "alter @v${clock}_back\[pwl\] = \[ 0 0 1 0 \]"
+    set data_points [list 0 [sequential::level $vdd $first]]
+    if {$moves ne "none"} {
+        lappend data_points [char::value $moved] [sequential::level $vdd $first] \
+            [char::value [expr {$moved + $fast}]] [sequential::level $vdd $last]
+    }
+    lappend data_points 1 [sequential::level $vdd $last]
+    lappend lines "alter @v$data\[dc\] = [sequential::level $vdd $first]" "alter @v$data\[pwl\] = \[ $data_points \]"
+    lappend lines "tran [char::value $step] [char::value [expr {$snapshot + 2 * $step}]] 0 [char::value $step]"
+    foreach node [concat $inner [list $out]] {
+        set probe [expr {$node eq $out ? "v($out)" : "v(xdut.$node)"}]
+        lappend lines "meas tran snapshot find $probe at=[char::value $snapshot]" "let context_${key}_$node = snapshot"
+    }
+    lappend lines "destroy all"
+    return $lines
+}
+
+# holds at the levels of a context
+proc sequential::transplant {key inner out} {
+    set lines [lmap node $inner {string cat "alter @vhold_$node\[dc\] = \$&context_${key}_$node"}]
+    lappend lines "alter @vpreset\[dc\] = \$&context_${key}_$out"
+    return $lines
+}
+
+# nodes inside a subcircuit, from the element lines of its netlist
+proc sequential::inner_nodes {path name} {
+    set ports [string tolower [ngspice::subckt_ports $path $name]]
+    set nodes {}
+    foreach words [ngspice::subckt_body $path $name] {
+        switch -- [string tolower [string index [lindex $words 0] 0]] {
+            x {
+                set plain [lsearch -all -inline -not [lrange $words 1 end] *=*]
+                set found [lrange $plain 0 end-1]
+            }
+            b - c - d - i - l - r - v {
+                set found [lrange $words 1 2]
+            }
+            e - g - m - t {
+                set found [lrange $words 1 4]
+            }
+            default {
+                error "$path: element [lindex $words 0] of $name is of a kind that is not read"
+            }
+        }
+        foreach node $found {
+            set node [string tolower $node]
+            if {$node in $ports || $node eq "0"} {
+                continue
+            }
+            if {![regexp {^[a-z_][a-z0-9_]*$} $node]} {
+                error "$path: node $node of $name cannot be held"
+            }
+            lappend nodes $node
+        }
+    }
+    return [lsort -unique $nodes]
 }
 
 # CLK to Q: a fast clock pulse stores 0 while D rises, Q rises at the next
@@ -312,9 +552,6 @@ proc sequential::delay_part {context} {
                 lappend lines "meas tran final_$tag find v($out) at=[char::value [expr {$to - $step}]]"
                 lappend lines "meas tran charge_$tag integ supply_current from=[char::value $from] to=[char::value $to]"
                 lappend names delay_$tag slew_$tag final_$tag charge_$tag
-                if {$j == $middle_load && $i in $sequential::points} {
-                    lappend lines "let reference_${edge}_$i = delay_$tag"
-                }
             }
             lappend lines "destroy all"
         }
@@ -410,120 +647,105 @@ proc sequential::input_part {context} {
     return [list $lines $names]
 }
 
-# one bisection, and the bisection with its bracket
-proc sequential::bisection_part {context bisection} {
+# the greater of two expressions in ngspice's control language
+proc sequential::larger {first second} {
+    return "(($first) gt ($second)) * ($first) + (($first) le ($second)) * ($second)"
+}
+
+# level of a rail as a number
+proc sequential::level {vdd high} {
+    return [char::value [expr {$high ? $vdd : 0.0}]]
+}
+
+# Setup: D moves from the old level to the new one value before the clock
+# edge. Hold: D holds the level to store and leaves it value after the edge,
+# with Q at the other level.
+proc sequential::constraint_trial {context search start value} {
     dict with context {}
-    set data_ramp [sequential::ramp [dict get $bisection data_slew]]
-    set clock_ramp [sequential::ramp [dict get $bisection clock_slew]]
-    set phase [sequential::phase $grid $clock_ramp $data_ramp $load]
-    set settle [sequential::settle $grid $load]
-    set lines [list "alter cl [char::value [expr {$load * 1e-15}]]"]
-    switch [dict get $bisection kind] {
-        setup - hold {
-            set step [expr {$phase / [dict get $sequential::steps trial]}]
-            set stored [expr {0.1 * $settle + $fast / 2}]
-            set edge_time [expr {$stored + 0.75 * $settle + $fast / 2 + 0.25 * $phase + $data_ramp / 2}]
-            set end [expr {$edge_time + $data_ramp + [sequential::tail $clock_ramp $settle]}]
-            lappend lines {*}[sequential::source $clock [sequential::wave $vdd 0 [list [list $stored $fast 1] \
-                [list [expr {$stored + $settle / 2}] $fast 0] [list $edge_time $clock_ramp 1]] $end]]
-            set times [list $stored $settle $fast $edge_time $end $step]
-            if {[dict get $bisection kind] eq "setup"} {
-                set trial [list sequential::setup_trial $bisection $vdd $times]
-                lassign [list [expr {-0.125 * $phase}] [expr {0.25 * $phase}]] lower upper
-            } else {
-                set trial [list sequential::hold_trial $bisection $vdd $times]
-                lassign [list [expr {-0.25 * $phase}] [expr {0.125 * $phase}]] lower upper
-            }
-        }
-        high - low {
-            set step [expr {(2 * $clock_ramp + $settle) / [dict get $sequential::steps trial]}]
-            set trial [list sequential::pulse_trial $bisection $vdd $fast $settle $step]
-            lassign [list [expr {1.01 * $clock_ramp}] [sequential::widest_pulse $clock_ramp $settle]] lower upper
-        }
-    }
-    lappend trial $clock $data $out
-    lappend lines {*}[sequential::bisect [dict get $bisection tag] $lower $upper $trial]
-    return [list $lines [dict merge $bisection [dict create lower $lower upper $upper]]]
+    set data_ramp [sequential::ramp [dict get $search data_slew]]
+    set clock_ramp [sequential::ramp [dict get $search clock_slew]]
+    set sign [expr {[dict get $search kind] eq "setup" ? -1 : 1}]
+    set first [sequential::level $vdd [expr {[dict get $search edge] ne "rise"}]]
+    set last [sequential::level $vdd [expr {[dict get $search edge] eq "rise"}]]
+    set lines [list "let edge = [char::value $start] + [sequential::larger "[char::value [expr {$data_ramp / 2}]] - $sign * $value" \
+        [char::value [expr {$clock_ramp / 2}]]]"]
+    lappend lines "let data_start = edge + $sign * $value - [char::value [expr {$data_ramp / 2}]]"
+    lappend lines "let data_stop = data_start + [char::value $data_ramp]"
+    lappend lines "alter @v$data\[dc\] = $first"
+    lappend lines "alter @v$data\[pwl\] = \[ 0 $first \$&data_start $first \$&data_stop $last 1 $last \]"
+    lappend lines {*}[sequential::clock_edge $vdd $clock $clock_ramp]
+    set wait "[char::value [expr {1 + $sequential::push_out}]] * settled_[dict get $search tag]"
+    lappend lines "let deadline = edge + $wait"
+    lappend lines "let finish = [sequential::larger "deadline + [char::value [expr {2 * [dict get $search output_slew]}]]" \
+        "data_stop + $wait"]"
+    return [concat $lines [sequential::trial_end $search $out $vdd [expr {[dict get $search output] eq "rise"}]]]
 }
 
-# A fast clock pulse stores the old level, which D keeps until it moves to
-# the new one value before the clock edge.
-proc sequential::setup_trial {bisection vdd times clock data out value} {
-    lassign $times stored settle fast edge_time end step
-    set ramp [sequential::ramp [dict get $bisection data_slew]]
-    set new [expr {[dict get $bisection edge] eq "rise"}]
-    set old [expr {!$new}]
-    set lines [list "let start = [char::value [expr {$edge_time - $ramp / 2}]] - $value" "let stop = start + [char::value $ramp]"]
-    lappend lines "alter @v$data\[dc\] = [char::value [expr {$old * $vdd}]]"
-    lappend lines "alter @v$data\[pwl\] = \[ 0 [char::value [expr {$old * $vdd}]] \$&start [char::value [expr {$old * $vdd}]]\
-        \$&stop [char::value [expr {$new * $vdd}]] [char::value $end] [char::value [expr {$new * $vdd}]] \]"
-    return [concat $lines [sequential::trial_end $bisection $vdd $edge_time $end $step $out $new]]
+# CLK to Q with D long settled at the level to store, from its own context
+proc sequential::settled_trial {context search start} {
+    dict with context {}
+    set ramp [sequential::ramp [dict get $search clock_slew]]
+    set stored [sequential::level $vdd [expr {[dict get $search output] eq "rise"}]]
+    set lines [list "alter @v$data\[dc\] = $stored" "alter @v$data\[pwl\] = \[ 0 $stored 1 $stored \]"]
+    lappend lines "let edge = [char::value [expr {$start + $ramp / 2}]]"
+    lappend lines {*}[sequential::clock_edge $vdd $clock $ramp]
+    set step [char::value [dict get $search step]]
+    set end [expr {$start + $ramp + 2 * [dict get $search delay] + 2 * [dict get $search output_slew]}]
+    lappend lines "tran $step [char::value $end] 0 $step"
+    lappend lines "meas tran settled trig v($clock) val=$half rise=1 targ v($out) val=$half [dict get $search output]=1"
+    lappend lines "let settled_[dict get $search tag] = settled" "print settled_[dict get $search tag]" "destroy all"
+    return $lines
 }
 
-# A fast clock pulse stores the other level, so that Q must move. D then
-# takes the level to store, and leaves it value after the clock edge.
-proc sequential::hold_trial {bisection vdd times clock data out value} {
-    lassign $times stored settle fast edge_time end step
-    set ramp [sequential::ramp [dict get $bisection data_slew]]
-    set late [expr {[dict get $bisection edge] eq "rise"}]
-    set kept [expr {!$late}]
-    set taken [sequential::wave $vdd $late [list [list [expr {$stored + $settle / 4}] $fast $kept]] $end]
-    set lines [list "let start = [char::value [expr {$edge_time - $ramp / 2}]] + $value" "let stop = start + [char::value $ramp]"]
-    lappend lines "alter @v$data\[dc\] = [char::value [expr {$late * $vdd}]]"
-    lappend lines "alter @v$data\[pwl\] = \[ [lrange $taken 0 end-2] \$&start [char::value [expr {$kept * $vdd}]]\
-        \$&stop [char::value [expr {$late * $vdd}]] [char::value $end] [char::value [expr {$late * $vdd}]] \]"
-    return [concat $lines [sequential::trial_end $bisection $vdd $edge_time $end $step $out $kept]]
+# one rising clock edge with its 50 % point at vector edge
+proc sequential::clock_edge {vdd clock ramp} {
+    set lines [list "let clock_start = edge - [char::value [expr {$ramp / 2}]]" "let clock_stop = clock_start + [char::value $ramp]"]
+    lappend lines "alter @v$clock\[dc\] = 0"
+    lappend lines "alter @v$clock\[pwl\] = \[ 0 0 \$&clock_start 0 \$&clock_stop [char::value $vdd] 1 [char::value $vdd] \]"
+    lappend lines "alter @v${clock}_back\[pwl\] = \[ 0 0 1 0 \]"
+    return $lines
 }
 
-proc sequential::trial_end {bisection vdd edge_time end step out level} {
-    set edge [expr {$level ? "rise" : "fall"}]
-    set lines [list "tran [char::value $step] [char::value $end] 0 [char::value $step]"]
-    lappend lines "let deadline = [char::value $edge_time] + $sequential::late * reference_${edge}_[dict get $bisection point]"
-    lappend lines {*}[sequential::capture pass $out $level deadline [expr {$end - $step}] $vdd]
+proc sequential::trial_end {search out vdd level} {
+    set step [char::value [dict get $search step]]
+    set lines [list "let stop = finish + $step" "tran $step \$&stop 0 $step"]
+    lappend lines {*}[sequential::capture pass $out $level deadline finish $vdd]
     lappend lines "destroy all"
     return $lines
 }
 
-# A fast clock pulse stores the old level and D takes the new one. A high
-# pulse of the tried width must pass it to Q; a low pulse, after D has moved
-# under a high clock, must take it into the master before CLK rises again.
-# Only the edges of the tried pulse take the table's slew.
-proc sequential::pulse_trial {bisection vdd fast settle step clock data out value} {
-    set ramp [sequential::ramp [dict get $bisection clock_slew]]
-    set new [expr {[dict get $bisection edge] eq "rise"}]
-    set old [expr {!$new}]
+# A clock pulse of the tried width at 50 %, both edges at the table's slew.
+# It is the sum of two ramps, so a pulse narrower than its ramp stops short
+# of the rail. A high pulse must pass the new level, which D has held since
+# its context, to Q. A low pulse starts from the high clock of its context,
+# in which D moved to the new level, and must take it into the master
+# before CLK rises again.
+proc sequential::pulse_trial {context search start value} {
+    dict with context {}
+    set ramp [sequential::ramp [dict get $search clock_slew]]
+    set new [sequential::level $vdd [expr {[dict get $search edge] eq "rise"}]]
     set top [char::value $vdd]
-    set stored [expr {0.1 * $settle + $fast / 2}]
-    set widest [sequential::widest_pulse $ramp $settle]
-    if {[dict get $bisection kind] eq "high"} {
-        set pulse [expr {$stored + $settle + $ramp / 2}]
-        set end [expr {$pulse + [sequential::tail $ramp $settle]}]
-        set fixed [sequential::wave $vdd 0 [list [list $stored $fast 1] [list [expr {$stored + $settle / 2}] $fast 0] \
-            [list $pulse $ramp 1]] $end]
-        set lines [list "let start = [char::value [expr {$pulse - $ramp / 2}]] + $value" "let stop = start + [char::value $ramp]"]
-        lappend lines "alter @v$clock\[pwl\] = \[ [lrange $fixed 0 end-2] \$&start $top \$&stop 0 [char::value $end] 0 \]"
-        lappend lines {*}[sequential::source $data [sequential::wave $vdd $old \
-            [list [list [expr {$stored + 0.75 * $settle}] $fast $new]] $end]]
-        lappend lines "let deadline = [char::value $pulse] + $sequential::late * reference_[dict get $bisection edge]_[dict get $bisection point]"
+    set delay [dict get $search delay]
+    set wait [char::value [expr {$sequential::pulse_late * $delay}]]
+    set tail [char::value [expr {2 * [dict get $search output_slew]}]]
+    set first [expr {$start + $ramp / 2}]
+    set lines [list "alter @v$data\[dc\] = $new" "alter @v$data\[pwl\] = \[ 0 $new 1 $new \]"]
+    lappend lines "let back_start = [char::value [expr {$first - $ramp / 2}]] + $value"
+    lappend lines "let back_stop = back_start + [char::value $ramp]"
+    if {[dict get $search kind] eq "high"} {
+        lappend lines "alter @v$clock\[dc\] = 0" "alter @v$clock\[pwl\] = \[ 0 0 [char::value [expr {$first - $ramp / 2}]] 0\
+            [char::value [expr {$first + $ramp / 2}]] $top 1 $top \]"
+        lappend lines "alter @v${clock}_back\[pwl\] = \[ 0 0 \$&back_start 0 \$&back_stop -$top 1 -$top \]"
+        lappend lines "let deadline = [char::value $first] + $wait"
+        lappend lines "let finish = [sequential::larger deadline "back_stop + [char::value $delay]"] + $tail"
     } else {
-        set pulse [expr {$stored + $settle + $ramp / 2}]
-        set end [expr {$pulse + $widest + [sequential::tail $ramp $settle]}]
-        set fixed [sequential::wave $vdd 0 [list [list $stored $fast 1] [list $pulse $ramp 0]] $end]
-        set lines [list "let start = [char::value [expr {$pulse - $ramp / 2}]] + $value" "let stop = start + [char::value $ramp]"]
-        lappend lines "alter @v$clock\[pwl\] = \[ [lrange $fixed 0 end-2] \$&start 0 \$&stop $top [char::value $end] $top \]"
-        lappend lines {*}[sequential::source $data [sequential::wave $vdd $old \
-            [list [list [expr {$stored + $settle / 2}] $fast $new]] $end]]
-        lappend lines "let deadline = [char::value $pulse] + $value + $sequential::late * reference_[dict get $bisection edge]_[dict get $bisection point]"
+        lappend lines "alter @v$clock\[dc\] = $top" "alter @v$clock\[pwl\] = \[ 0 $top [char::value [expr {$first - $ramp / 2}]] $top\
+            [char::value [expr {$first + $ramp / 2}]] 0 1 0 \]"
+        lappend lines "alter @v${clock}_back\[pwl\] = \[ 0 0 \$&back_start 0 \$&back_stop $top 1 $top \]"
+        lappend lines "let deadline = [char::value $first] + $value + $wait"
+        lappend lines "let finish = deadline + $tail"
     }
-    lappend lines "tran [char::value $step] [char::value $end] 0 [char::value $step]"
-    lappend lines {*}[sequential::capture pass $out $new deadline [expr {$end - $step}] $vdd]
-    lappend lines "destroy all"
-    return $lines
-}
-
-# widest pulse that a bisection tries
-proc sequential::widest_pulse {ramp settle} {
-    return [expr {$ramp + $settle / 2}]
+    return [concat $lines [sequential::trial_end $search $out $vdd [expr {[dict get $search edge] eq "rise"}]]]
 }
 
 proc sequential::levels_text {pins levels} {
@@ -561,27 +783,34 @@ proc sequential::leakage_figures {title pins values deck vdd} {
     return $leakage
 }
 
-# Result of one bisection in ns. The passing end of the bracket must pass,
-# and the failing end of a constraint must fail. A pulse that works at the
-# narrowest width tried, the ramp of its edges, is given that width.
-proc sequential::bisection_value {title values bisection deck} {
-    dict with bisection {}
+# Result of one search in ns: the least passing value found. The passing
+# end of the bracket must pass, the failing end must fail, and CLK to Q with
+# D settled must agree with the table.
+proc sequential::bisection_value {title values search deck} {
+    dict with search {}
     set text "$title: $kind of [expr {$kind in {setup hold} ? "D $edge" : "CLK for Q $edge"}],\
         data slew $data_slew ns and clock slew $clock_slew ns,"
     if {[dict get $values upper_$tag] != 1} {
         error "$text fails at [char::value [expr {$upper * 1e9}]] ns, the passing end of its bracket, in deck $deck"
     }
-    if {[dict get $values lower_$tag] == 0} {
-        return [expr {[dict get $values high_$tag] * 1e9}]
-    }
-    if {$kind in {setup hold}} {
+    if {[dict get $values lower_$tag] != 0} {
         error "$text passes at [char::value [expr {$lower * 1e9}]] ns, the failing end of its bracket, in deck $deck"
     }
-    return [expr {$lower * 1e9}]
+    if {$kind in {setup hold} && abs([dict get $values settled_$tag] / $delay - 1) > $sequential::settled_error} {
+        set settled [dict get $values settled_$tag]
+        error "$text has CLK to Q [char::value [expr {$settled * 1e9}]] ns with D settled, against\
+            [char::value [expr {$delay * 1e9}]] ns in its table, in deck $deck"
+    }
+    set high [dict get $values high_$tag]
+    if {$high <= $lower || $high > $upper} {
+        error "$text ends at [char::value [expr {$high * 1e9}]] ns, outside its bracket, in deck $deck"
+    }
+    return [expr {$high * 1e9}]
 }
 
-# liberty figures of one flop at one corner from its deck's output
-proc sequential::figures {name cell corner job} {
+# liberty figures of one flop at one corner from the output of its deck and
+# of its search decks
+proc sequential::figures {name cell corner job searches} {
     set grid [char::grid $corner]
     set vdd [dict get $corner vdd]
     set deck [dict get $job deck]
@@ -689,9 +918,13 @@ proc sequential::figures {name cell corner job} {
 
     # constraints and pulse widths
     set found [dict create]
-    foreach bisection [dict get $job bisections] {
-        dict with bisection {}
-        dict set found $kind $edge $row $column [sequential::bisection_value $title $values $bisection $deck]
+    foreach search_job $searches {
+        set search_deck [dict get $search_job deck]
+        set found_values [ngspice::measurements [file rootname $search_deck].log [dict get $search_job names]]
+        foreach search [dict get $search_job searches] {
+            dict set found [dict get $search kind] [dict get $search edge] [dict get $search row] [dict get $search column] \
+                [sequential::bisection_value $title $found_values $search $search_deck]
+        }
     }
     set constraints {}
     foreach kind {setup hold} {

@@ -211,14 +211,15 @@ proc specify::module {name cell libraries source} {
         set options [lrange [dict get $cell ff] 2 end]
         set clock [dict get $options clocked_on]
         set data [dict get $options next_state]
+
+        # setup and hold share one $setuphold, since IEEE 1364 allows a
+        # negative limit only there and in $recrem, and holds here go negative
         foreach {table edge} {rise_constraint posedge fall_constraint negedge} {
             set setup [specify::limit $libraries $name $data $clock setup_rising $table]
-            lappend paths [format "        \$setup(%s %s, posedge %s, %.3f);" $edge $data $clock $setup]
-        }
-        foreach {table edge} {rise_constraint posedge fall_constraint negedge} {
             set hold [specify::limit $libraries $name $data $clock hold_rising $table]
-            lappend paths [format "        \$hold(posedge %s, %s %s, %.3f);" $clock $edge $data $hold]
+            lappend paths [format "        \$setuphold(posedge %s, %s %s, %.3f, %.3f);" $clock $edge $data $setup $hold]
         }
+
         foreach {table edge} {rise_constraint posedge fall_constraint negedge} {
             set width [specify::limit $libraries $name $clock $clock min_pulse_width $table]
             lappend paths [format "        \$width(%s %s, %.3f);" $edge $clock $width]

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any cell was drawn, and again by reading cases against the plan and the specification. Each finding is kept here with the failing case, its severity, the fix or the reason for none, and the test, run or issue that covers it. Findings R1 to R15 are those of the plan review. R16 was found when the first cells met the abutment check, and R17 is the first case of the second reading. R18 to R24 come from a review of the landed code, which included an independent simulation of zdg_inv_1 and faults planted in copies. R25 to R31 come from a review of the clocked-inverter leaf, zdg_clkinv_1 and zdg_dcdly_1 before they landed, with simulations of the extracted cells, Magic and KLayout runs on rows of them, and the planted fault built in a copy. R32 to R36 come from a review of zdg_dfc2_1 before it landed, with transient runs of the extracted cell at both corners, Magic runs on the tile and on abutted copies, and OpenROAD placement, power straps and routing of eight copies.
+The plan was reviewed before any cell was drawn, and again by reading cases against the plan and the specification. Each finding is kept here with the failing case, its severity, the fix or the reason for none, and the test, run or issue that covers it. Findings R1 to R15 are those of the plan review. R16 was found when the first cells met the abutment check, and R17 is the first case of the second reading. R18 to R24 come from a review of the landed code, which included an independent simulation of zdg_inv_1 and faults planted in copies. R25 to R31 come from a review of the clocked-inverter leaf, zdg_clkinv_1 and zdg_dcdly_1 before they landed, with simulations of the extracted cells, Magic and KLayout runs on rows of them, and the planted fault built in a copy. R32 to R36 come from a review of zdg_dfc2_1 before it landed, with transient runs of the extracted cell at both corners, Magic runs on the tile and on abutted copies, and OpenROAD placement, power straps and routing of eight copies. R37 to R42 come from two runs of the extracted zdg_dfc2_1 after it landed, R43 from the second simulation of the constraints that replaced them, and PC1 to PC4 from the review of the plan changes that followed them.
 
 .. list-table::
    :header-rows: 1
@@ -190,5 +190,60 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
    * - R36
      - The thesis setup time (D at 80 % to X at 80 %) is 1.4 to 2.8 times the bisected capture boundary (tt, D rising: 176 against 122 ns; ss, D falling: 86.1 against 48.1 us), so it overstates the setup that a user needs.
      - low
-     - The Liberty setup is the bisected boundary. The flop bench prints the thesis figure as the specification asks, and doc/library.rst relates the two.
+     - The Liberty setup follows the push-out rule since R37. The flop bench prints the thesis figure as the specification asks, and doc/library.rst relates the two.
      - setup items of the sign-off's arcs check; flop_dfc2_1.
+   * - R37
+     - Setup and hold were the capture boundary, while CLK to Q kept its settled value. At tt with 55 ns slews and 4 fF, D rising 117.06 ns before CLK (the table's setup) gave a CLK to Q of 3383 ns against the table's 1160 ns, so a timing run that trusted both tables was optimistic by up to 2.2 us.
+     - high
+     - Setup and hold follow the push-out rule. The constraint is where CLK to Q has grown 10 % over its settled value, and the tables keep the settled value (tt middle point, setup of D rising 185.8 ns).
+     - tests/test_char_seq_pushout.tcl, second simulation at the middle point of both corners. The old committed values fail it at both corners.
+   * - R38
+     - The bisection step and the time step followed the settle time. At the ss middle point the time step was 547 ns and setup of D rising was 4.19 us, while the same deck at a 40 times smaller step gave 7.47 us.
+     - high
+     - Brackets from the slower settled CLK to Q plus the whole D ramp, a count of halvings fixed before each search that brings the last bracket under 1 % of CLK to Q, and a time step of a tenth of the last bracket. The capture boundary rerun this way at the ss middle point is 7.53 us.
+     - tests/test_char_seq_pushout.tcl, the ss middle point against a rerun at a tenth of the step and stand-ins with known curves at tt-like and ss-like time scales. tests/test_char_seq_search.tcl.
+   * - R39
+     - Where the narrowest pulse tried (1.01 times the ramp) passed, that bound was written as the minimum width (2525 ns at tt and 252.5 us at ss at the slowest CLK slew), and the stand-in test expected every pulse at the bound.
+     - medium
+     - Pulses narrower than the ramp are tried, down to no pulse, each the sum of two ramps of the table's slew. A search whose narrowest pulse passes stops the run, so no width is a bound.
+     - tests/test_char_seq_figures.tcl, pulse passing at zero width. At the slowest CLK slew the widths are now 1989 and 2499 ns at tt.
+   * - R40
+     - The Verilog model wrote negative limits in ``$hold``, which IEEE 1364 allows only in ``$setuphold`` and ``$recrem``.
+     - medium
+     - One ``$setuphold`` for each D edge, with the Liberty's setup and hold.
+     - tests/test_verilog_models.tcl (see PC4).
+   * - R41
+     - The flop rows were stretch rows, so a flop bench that crashed (for example by measuring CLK to Q at X) left the sign-off OPEN with exit 0.
+     - medium
+     - Every flop row is bound, one row for each corner, from the locked limits. The rows of zdg_dfppc_1 stand on signoff/pending until that cell is drawn.
+     - the sign-off's spec items of flop_dfc2_1 at both corners. A copy whose flop bench measured CLK to Q at X ended SIGNOFF FAIL with every flop row in error (``signoff run --only spec``, 2026-12-20).
+   * - R42
+     - The arcs of the clocked-inverter cells are taken from a DC start, where the node between the data and clock pMOS sits at its long-held level. With A toggling every 4 us at tt the cell is up to 4.9 % faster than the table, and 8.5 % faster at ss.
+     - low
+     - None. The tables are the slower side, which is safe for maximum delay, and doc/library.rst gives the history effect with the run that measured it.
+     - plain transient decks of the extracted cells with A toggling, run on 2026-12-20 and given in doc/library.rst.
+   * - R43
+     - Trials that start from the operating point alone leave the node between the stacked pMOS of each disabled clocked inverter at its leakage level (0.475 V in the master keeper at tt), where a clocked flop holds it near 0.32 V from its last enabled phase. With D falling 865 ns before CLK at the tt middle point, CLK to Q was 961 ns from the operating point and 1006 ns after a clock pulse, so the first push-out Liberty failed the second simulation for setup of D falling and both holds at both corners.
+     - high
+     - Each search deck takes the flop once through a context (Q held, a clock pulse 1.5 times the longest CLK to Q wide, CLK low for 2.5 times it), and every trial starts from the operating point with each node of the cell held at its level at the end of it. The tt middle point moved from 865.4 to 889.8 ns for setup of D falling and from −293.4 to −244.5 ns for hold of D falling.
+     - tests/test_char_seq_pushout.tcl, second simulation in a plain deck that presets each flop with a clock pulse at both corners.
+   * - PC1
+     - Declaring the push-out rule under [models] differs would switch off the sign-off's re-simulation of every setup and hold.
+     - high
+     - Nothing is declared under differs, so the arcs check re-simulates the constraints at one grid point.
+     - the sign-off's setup and hold items of zdg_dfc2_1 at both corners.
+   * - PC2
+     - A hold test that moves D by 0.9 times a negative limit steps to the passing side, so a correct library fails it.
+     - high
+     - The violating step is the larger of 10 % of the limit's size and 5 % of CLK to Q, taken toward the violating side for setup and hold alike.
+     - tests/test_char_seq_pushout.tcl, second simulation at both corners.
+   * - PC3
+     - The last bracket is not the accuracy. The ss error was about six time steps, and a bracket sized from CLK to Q alone misses setup of D falling at 164 us and hold of D falling at −145 us at a 150 us D slew.
+     - medium
+     - Brackets from CLK to Q plus the whole D ramp (the slower CLK to Q, see R38), a fixed count of halvings to under 1 % of CLK to Q, and a time step of at most a tenth of the last bracket. Reruns are compared within one last bracket plus 1 % of CLK to Q.
+     - tests/test_char_seq_pushout.tcl, the finer-step rerun at ss.
+   * - PC4
+     - An Icarus test of ``$setuphold`` cannot pass, because Icarus 13 does not run timing checks.
+     - medium
+     - The test reads the model. Both D edges are present, each limit equals its Liberty entry, and setup plus hold is above zero.
+     - tests/test_verilog_models.tcl, with cases of a missing edge, a limit off the Liberty, a sum of exactly zero and a garbled line.

@@ -211,7 +211,64 @@ Each arc is simulated in every state of the other inputs that leaves the output 
 
 Y of zdg_clkinv_1 is three-state (``three_state : "!CLK"``). Its capacitance is measured with CLK low, as charge over swing with Y driven from outside. The enable arcs start with Y held at the rail opposite to the one it will reach, and the disable arcs end at the output 10 % of VDD off the rail that it leaves, with a pull resistor of 1 GΩ (tt) or 100 GΩ (ss) to the other rail. The disable delay is therefore set by the pull and grows with the load, and at the slowest slew and lightest load it is slightly negative (Y starts to move before CLK reaches 50 %). The sign-off does not re-simulate the disable arc, so tests/test_char_tristate.tcl compares it at one point with a plain transient deck of its own.
 
-zdg_dfc2_1 is written as an ``ff`` group with ``clocked_on : "CLK"`` and ``next_state : "D"``, and its characterisation is in char/sequential.tcl, one ngspice process for each corner. CLK to Q has 7 by 7 delay, slew and energy tables on the same axes as the other arcs. Setup and hold of D rising and falling, the minimum widths of CLK high and low, and the input energies of D and CLK have 3 by 3 or 3-point tables over the D and CLK slews (2, 55 and 1500 ns at tt, 100 ns, 3.5 us and 150 us at ss). Each constraint is found by bisection on the extracted cell. Before every trial a short clock pulse stores the opposite level, and a trial passes when Q crosses 50 % towards the new level within four times the CLK to Q delay of the table, stays there, and ends within 10 % of the rail. The passing end of the bracket is kept after eight halvings (about 5 ns at tt), and a bracket whose ends do not straddle the boundary stops the run. A deadline of twice the delay padded the setup by 22 % at tt, because the delay grows steeply near the boundary, and the sign-off's check that the cell fails 30 % short of each constraint needs the boundary itself. At the slowest CLK slew even the narrowest pulse that still reaches both rails is stored, so the width there is 1.01 times the full ramp (2525 ns at tt), an upper bound on the true minimum. Leakage is given in all eight states of CLK, D and Q, each reached by a transient that clocks Q in and then held quiet. The Verilog model stores D at the rising edge of CLK, and its ``$setup``, ``$hold`` and ``$width`` limits are the first entries of the slow corner's tables, like its delays.
+zdg_dfc2_1 is written as an ``ff`` group with ``clocked_on : "CLK"`` and ``next_state : "D"``, and its characterisation is in char/sequential.tcl. One ngspice process for each corner runs the CLK to Q tables (7 by 7 delay, slew and energy tables on the same axes as the other arcs), leakage in all eight states of CLK, D and Q and the input runs. Six more processes for each corner then search setup and hold of D rising and falling and the minimum widths of CLK high and low. These and the input energies have 3 by 3 or 3-point tables over the D and CLK slews (2, 55 and 1500 ns at tt, 100 ns, 3.5 us and 150 us at ss), with the middle load of 4 fF on Q.
+
+Setup and hold follow the push-out rule. At each table point the constraint is the time from D to CLK, both at 50 %, at which CLK to Q has grown 10 % over its value with D long settled, and the CLK to Q tables keep the settled value. A trial passes when Q crosses 50 % towards the new level within 1.1 times the settled CLK to Q, stays past 50 % and ends within 10 % of the rail. Each search measures the settled CLK to Q at its own time step first, and stops the run if that differs from the table by more than 5 %.
+
+Every constraint holds for a flop that is being clocked. The node between the stacked pMOS of each clocked inverter keeps the level of the last clock phase in which its inverter was enabled for far longer than a clock period, so a flop started from the operating point alone carries other charge into the race. In plain transients of the extracted cell at tt, run on 2026-12-20 and not committed, D falling 865 ns before CLK with 55 ns slews gave a CLK to Q of 961 ns from the operating point and 1006 ns after a clock pulse 1.74 us wide and 5 us of low clock. Each search deck therefore first takes the flop through its context once: Q held at its level, a clock pulse of fast edges 1.5 times the longest settled CLK to Q of the tables at the middle load (3.09 us at tt, 305 us at ss), and CLK low for 2.5 times that delay. Every trial then starts from the operating point with each node of the cell held at its level at the end of the context by a 1 mS source, released before the first edge. A shorter low phase before the edge lengthens CLK to Q further (1098 ns in the same case with CLK low for 1.58 us), so a clock whose low phase is under about twice CLK to Q needs margin beyond these tables.
+
+Each search is resolved by count. The bracket of a constraint spans the slower of the two settled CLK to Q delays at that clock slew, plus the whole D ramp, on either side of the clock edge. The slower delay is taken because the master can take longer for a falling D than Q takes to fall (at 2 ns slews at tt, setup of D falling is 899 ns against a falling CLK to Q of 844 ns). Both ends are tried first and must straddle the boundary, or the run stops. The bracket is then halved a number of times fixed before the search starts, the least that brings it under 1 % of the CLK to Q against which the push-out is measured. Every trial of the search has a maximum time step of a tenth of that last bracket, and the passing end is kept. The resolution below comes from the run of ``make lib`` on 2026-12-20 whose Liberty is committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - halvings
+     - last bracket, share of CLK to Q
+     - time step
+   * - tt_027C_0v50
+     - 8 to 10
+     - 0.50 to 0.95 %
+     - 0.44 to 1.78 ns
+   * - ss_n40C_0v50
+     - 8 to 10
+     - 0.50 to 0.995 %
+     - 46 to 177 ns
+
+Pulse widths are searched the same way, from no pulse to the ramp plus twice CLK to Q, with the same count and time step rule. Both edges keep the table's slew and the pulse is the sum of the two ramps, so a pulse narrower than its ramp stops short of the rail, as the sign-off's own trial does. The width is measured at 50 %. A high pulse passes when it carries the new level to Q, and a low pulse when it takes the new level into the master before CLK rises again. In both, Q must cross 50 % within twice the settled CLK to Q of the last clock edge. No point ends on a bound, because the narrowest pulse tried has no width and fails at every point, and a search whose narrowest pulse passes stops the run.
+
+The capture boundary (the latest D that is still stored, whatever the delay) and the push-out constraint differ most for a falling D, whose X rises through the stacked pMOS of the master clocked inverter, so that CLK to Q grows gradually. The boundary figures below come from the same search decks, with the context of the committed run, run on 2026-12-20 with the deadline at four times the settled CLK to Q at the middle point of each corner (55 ns or 3.5 us slews, 4 fF). The push-out figures are those of the committed Liberty. At ss the hold of a rising D reaches its boundary within one last bracket (0.94 us) of the push-out, so both searches end on the same value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - tt boundary
+     - tt push-out
+     - ss boundary
+     - ss push-out
+   * - setup, D rising
+     - 117.3 ns
+     - 185.8 ns
+     - 7.53 us
+     - 15.06 us
+   * - setup, D falling
+     - 459.6 ns
+     - 889.8 ns
+     - 64.96 us
+     - 103.6 us
+   * - hold, D rising
+     - −97.8 ns
+     - −83.1 ns
+     - −2.82 us
+     - −2.82 us
+   * - hold, D falling
+     - −332.5 ns
+     - −244.5 ns
+     - −48.95 us
+     - −41.42 us
+
+Leakage is given in all eight states of CLK, D and Q, each reached by a transient that clocks Q in and then held quiet. The Verilog model stores D at the rising edge of CLK. It has one ``$setuphold`` for each D edge, because IEEE 1364 allows a negative limit only there, and ``$width`` for each CLK level. Its limits are the first entries of the slow corner's tables, like its delays.
 
 Results
 -------
@@ -285,7 +342,7 @@ The figures of the two tiled cells below were read from the committed lib/ files
      - 5.72 fF
      - 5.45 fF
 
-The flip-flop figures below were read from the lib/ files and the sign-off report of commit 9255f08. Liberty entries are at the middle of each table (55 ns slews and 4 fF at tt, 3.5 us and 4 fF at ss), and the bench figures come from flop_dfc2_1, which drives D and CLK through two zdg_inv_1 each and loads Q with one.
+The flip-flop figures below were read from the lib/ files and the sign-off report of commit 9255f08, except setup, hold and the minimum widths, which come from the committed lib/ files of the push-out rule. Liberty entries are at the middle of each table (55 ns slews and 4 fF at tt, 3.5 us and 4 fF at ss), and the bench figures come from flop_dfc2_1, which drives D and CLK through two zdg_inv_1 each and loads Q with one.
 
 .. list-table::
    :header-rows: 1
@@ -303,14 +360,14 @@ The flip-flop figures below were read from the lib/ files and the sign-off repor
      - 296 ns, 116 ns
      - 33.1 us, 10.5 us
    * - setup, D rising and falling (Liberty)
-     - 117 ns, 451 ns
-     - 4.19 us, 62.2 us
+     - 185.8 ns, 889.8 ns
+     - 15.06 us, 103.6 us
    * - hold, D rising and falling (Liberty)
-     - −89 ns, −315 ns
-     - −0.36 us, −43.0 us
+     - −83.1 ns, −244.5 ns
+     - −2.82 us, −41.42 us
    * - minimum width of CLK high and low (Liberty)
-     - 564 ns, 1254 ns
-     - 92.7 us, 146.0 us
+     - 585.0 ns, 1343.3 ns
+     - 68.6 us, 156.2 us
    * - capacitance of CLK and D
      - 2.85 fF, 2.65 fF
      - 2.73 fF, 2.52 fF
@@ -324,13 +381,43 @@ The flip-flop figures below were read from the lib/ files and the sign-off repor
      - 0.902, 0.902, 0.990, 0.990 pW
      - 1.52e-4, 1.52e-4, 1.44e-4, 1.43e-4 pW
 
-The two setup figures measure different things. The thesis figure is the delay of the master latch, from D at 80 % until X has moved 80 % of the way to its new level, with CLK far away. The Liberty setup is how late D (at 50 %) may arrive before CLK (at 50 %) and still be stored. The master closes only after CLK has passed the clock inverter and the clock buffer, and the keeper restores X once it has crossed its trip point, so the Liberty setup is the shorter one, by 6 % for a rising D and 39 % for a falling D at tt. The falling D is the slow case in both, because X then rises through the stacked pMOS of the master clocked inverter.
+The two setup figures measure different things. The thesis figure is the delay of the master latch, from D at 80 % until X has moved 80 % of the way to its new level, with CLK far away. The Liberty setup is how late D (at 50 %) may arrive before CLK (at 50 %) while CLK to Q grows by no more than 10 %. The master closes only after CLK has passed the clock inverter and the clock buffer, so the capture boundary lies below the thesis figure (117.3 against 124.0 ns at tt for a rising D), while the push-out that a timing run needs lies above it, 1.50 times for a rising D and 1.21 times for a falling D at tt, and 2.07 and 1.21 times at ss. The falling D is the slow case in both, because X then rises through the stacked pMOS of the master clocked inverter.
 
 With Q equal to D, static power does not depend on CLK. Each clocked inverter of a latch has a twin with the same input (the master and its keeper both read a low when D is low, and so do the slave and its keeper), and CLK only swaps which twin is enabled, while the clock inverter and the clock buffer swap their output levels. The bench's static power agrees with the Liberty leakage of the same state within 0.01 % at tt (0.902423 against 0.902426 pW for DL CL) and 0.2 % at ss, and tests/test_flop_second.tcl checks all four states at tt. The other four Liberty states, with Q opposite to D, reach 1.12 pW at tt.
 
 The extracted flop is 2.2 to 2.4 times as slow as its schematic, because S, X, XB and the clock lines carry 3.5 to 6.8 fF of wire each (design review R33 and R34).
 
 With the finger enabled, zdg_dcdly_1 rises 14 % faster at this point at tt, while the finger adds 59 % to the pull-up current at Y = VDD/2 (5.05 nA against 8.57 nA, from the simulations of design review R25 to R31). The finger also adds its drains to Y. How much of the difference that explains was not measured. The disable delay is set by the pull resistor of the measurement, so it is a figure of the characterisation set-up more than of the cell.
+
+The A to Y arcs of zdg_clkinv_1 and zdg_dcdly_1 start from the operating point, where the nodes between the data and clock transistors of the clocked inverter have leaked to their long-held levels. When A toggles, these nodes are still away from those levels at the next edge, and the cell is faster than its table. The figures below come from plain transient decks of the extracted cells run on 2026-12-20 (not committed), at the middle point of the tables, each the mean of the edges after the first two and compared with a single edge from the operating point. A ten times finer step moved the tt figures of zdg_clkinv_1 by under 0.002 %. The tables are the slower side, which is safe for maximum delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and state
+     - corner, A edges apart
+     - Y rise
+     - Y fall
+   * - zdg_clkinv_1, CLK high
+     - tt, 4 us
+     - −4.9 %
+     - −1.2 %
+   * - zdg_clkinv_1, CLK high
+     - ss, 400 us
+     - −8.5 %
+     - −1.1 %
+   * - zdg_clkinv_1, CLK high
+     - ss, 4 ms
+     - −5.9 %
+     - −0.7 %
+   * - zdg_dcdly_1, E[0] low
+     - tt, 4 us
+     - +0.2 %
+     - 0.0 %
+   * - zdg_dcdly_1, E[0] high
+     - tt, 4 us
+     - −3.3 %
+     - −0.5 %
 
 Rise is slower than fall at both corners. The balance at VDD/2 equalises the currents at half swing only, and with the full 0.5 V on the gate the pMOS carries a tenth of the nMOS current (design review R10).
 

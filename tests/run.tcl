@@ -92,6 +92,16 @@ proc bench_figure {result name} {
     return $value
 }
 
+# a corner of the list in the test's global corners
+proc corner_named {name} {
+    foreach corner $::corners {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "no corner $name"
+}
+
 # a netlist that signoff extract wrote; extraction output is never committed
 proc extracted {cell} {
     set path [file join $::root build extracted $cell.spice]

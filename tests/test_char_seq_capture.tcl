@@ -30,10 +30,10 @@ proc capture_deck {name waves deadline finish stop {node_of {}}} {
     foreach {wave level points} $waves {
         lappend lines "v$wave $wave 0 pwl([join [concat {*}$points] { }])" "r$wave $wave 0 1meg"
     }
-    lappend lines ".control" "tran 1e-09 $stop 0 1e-09" "let deadline = $deadline"
+    lappend lines ".control" "tran 1e-09 $stop 0 1e-09" "let deadline = $deadline" "let finish = $finish"
     foreach {wave level points} $waves {
         set node [expr {[dict exists $node_of $wave] ? [dict get $node_of $wave] : $wave}]
-        lappend lines {*}[sequential::capture verdict_$wave $node $level deadline $finish 0.5]
+        lappend lines {*}[sequential::capture verdict_$wave $node $level deadline finish 0.5]
         lappend lines "print verdict_$wave"
     }
     lappend lines ".endc" ".end"

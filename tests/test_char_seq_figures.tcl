@@ -12,13 +12,19 @@ dict set char::grids tt_027C_0v50 loads {4}
 set sequential::points {0}
 set cell [cells::get zdg_dfc2_1]
 set job [sequential::deck zdg_dfc2_1 $cell $corner "* no models" [file join $cases char_seq_ideal.spice] $scratch]
+set references [dict create rise {0 {delay 1e-06 slew 2e-07}} fall {0 {delay 1e-06 slew 2e-07}}]
+set searches {}
+dict for {group members} [sequential::groups [sequential::searches [char::grid $corner] $references]] {
+    lappend searches [sequential::search_deck zdg_dfc2_1 $cell $corner "* no models" [file join $cases char_seq_ideal.spice] \
+        $scratch $group $members]
+}
 
 # every measurement at a plain value; a change replaces one
 proc baseline {name} {
     set stored [expr {[regexp {^level_(\d+)$} $name -> n] ? $n % 2 : 0}]
     foreach {pattern value} [list delay_* 1e-06 slew_* 2e-07 final_rise_* 0.5 final_fall_* 0 charge_* -1e-14 \
             leakage_* -1e-12 level_* [expr {$stored * 0.5}] input_*_rise -1e-15 input_*_fall 1e-15 \
-            upper_* 1 lower_* 0 high_* 1e-07] {
+            settled_* 1e-06 upper_* 1 lower_* 0 high_* 1e-07] {
         if {[string match $pattern $name]} {
             return $value
         }
@@ -27,18 +33,20 @@ proc baseline {name} {
 }
 
 proc figures_with {changes} {
-    global job cell corner
-    set lines {}
-    foreach name [dict get $job names] {
-        set value [expr {[dict exists $changes $name] ? [dict get $changes $name] : [baseline $name]}]
-        if {$value ne "absent"} {
-            lappend lines "$name = $value"
+    global job cell corner searches
+    foreach each [concat [list $job] $searches] {
+        set lines {}
+        foreach name [dict get $each names] {
+            set value [expr {[dict exists $changes $name] ? [dict get $changes $name] : [baseline $name]}]
+            if {$value ne "absent"} {
+                lappend lines "$name = $value"
+            }
         }
+        set channel [open [file rootname [dict get $each deck]].log w]
+        puts $channel [join $lines \n]
+        close $channel
     }
-    set channel [open [file rootname [dict get $job deck]].log w]
-    puts $channel [join $lines \n]
-    close $channel
-    return [sequential::figures zdg_dfc2_1 $cell $corner $job]
+    return [sequential::figures zdg_dfc2_1 $cell $corner $job $searches]
 }
 
 try {
@@ -92,12 +100,28 @@ try {
     fails "hold passing at its failing end" {figures_with {lower_hold_rise_0_0 1}} \
         "zdg_dfc2_1 at tt_027C_0v50: hold of D rise, * passes at * ns, the failing end*"
     fails "pulse failing at its widest" {figures_with {upper_low_fall_0 0}} "*low of CLK for Q fall, * fails at *"
-    near "pulse working at the narrowest for both Q edges is the ramp" {
-        lindex [dict get [figures_with {lower_high_rise_0 1 lower_high_fall_0 1}] inputs CLK widths high] 0
-    } [expr {1.01 * 55 / 0.6}] 1e-6
-    near "pulse working at the narrowest for one Q edge takes the other" {
-        lindex [dict get [figures_with {lower_high_rise_0 1}] inputs CLK widths high] 0
+    fails "pulse passing at zero width" {figures_with {lower_high_rise_0 1}} \
+        "*high of CLK for Q rise, * passes at 0 ns, the failing end*"
+    fails "result at the failing end" {figures_with {high_setup_rise_0_0 -1.0917e-06}} \
+        "*setup of D rise, * ends at -1091.7 ns, outside its bracket*"
+    near "result just inside the failing end" {
+        lindex [dict get [lindex [dict get [figures_with {high_setup_rise_0_0 -1.0916e-06}] inputs D constraints] 0] rise_constraint] 0 0
+    } -1091.6 1e-9
+    fails "result past the passing end" {figures_with {high_hold_fall_0_0 1.0918e-06}} \
+        "*hold of D fall, * ends at 1091.8 ns, outside its bracket*"
+
+    # limit: CLK to Q with D settled within 5 % of the table
+    near "settled 4.9 % over the table" {
+        lindex [dict get [lindex [dict get [figures_with {settled_setup_fall_0_0 1.049e-06}] inputs D constraints] 0] fall_constraint] 0 0
     } 100.0 1e-9
+    fails "settled 5.1 % over the table" {figures_with {settled_setup_fall_0_0 1.051e-06}} \
+        "*setup of D fall, * has CLK to Q 1051 ns with D settled, against 1000 ns in its table*"
+    fails "settled 5.1 % under the table" {figures_with {settled_hold_rise_0_0 0.949e-06}} \
+        "*hold of D rise, * has CLK to Q 949 ns with D settled*"
+    fails "missing settled CLK to Q" {figures_with {settled_hold_rise_0_0 absent}} "measurement settled_hold_rise_0_0 missing*"
+    check "no settled CLK to Q in a pulse search" {
+        lsearch -all -inline -regexp [concat {*}[lmap each $searches {dict get $each names}]] {^settled_(high|low)_}
+    } {}
 
     # limits: Q within 10 % of VDD (50 mV) of the stored level after the quiet time, 2 % (10 mV) at the end of a delay window
     near "stored 0 read 49 mV high" {lindex [dict get [figures_with {level_0 0.049}] leakage] 1} 1.0 1e-9

@@ -135,9 +135,8 @@ set fast [liberty::read [flop_library [file join $scratch fast.lib] fast {30 300
 set flop [cells::get zdg_dfc2_1]
 foreach order [list [list $slow $fast] [list $fast $slow]] label {{slow first} {fast first}} {
     set model [specify::module zdg_dfc2_1 $flop $order test]
-    check "limits, $label" {regexp -all -inline {\$(?:setup|hold|width)\([^;]*\);} $model} [list \
-        {$setup(posedge D, posedge CLK, 43.000);} {$setup(negedge D, posedge CLK, 300.000);} \
-        {$hold(posedge CLK, posedge D, -39.000);} {$hold(posedge CLK, negedge D, -243.000);} \
+    check "limits, $label" {regexp -all -inline {\$(?:setuphold|width)\([^;]*\);} $model} [list \
+        {$setuphold(posedge CLK, posedge D, 43.000, -39.000);} {$setuphold(posedge CLK, negedge D, 300.000, -243.000);} \
         {$width(posedge CLK, 250.000);} {$width(negedge CLK, 609.000);}]
     check "CLK to Q path, $label" {regexp -inline {\(posedge CLK => \(Q \+: D\)\) = \([^;]*\);} $model} \
         {{(posedge CLK => (Q +: D)) = (400.000, 300.000);}}

@@ -38,12 +38,10 @@ module zdg_dfc2_1 (
 
     specify
         (posedge CLK => (Q +: D)) = (101229.000, 88643.200);
-        $setup(posedge D, posedge CLK, 7533.890);
-        $setup(negedge D, posedge CLK, 63524.100);
-        $hold(posedge CLK, posedge D, 171.191);
-        $hold(posedge CLK, negedge D, -42463.600);
-        $width(posedge CLK, 99288.700);
-        $width(negedge CLK, 147824.000);
+        $setuphold(posedge CLK, posedge D, 14018.200, -2628.420);
+        $setuphold(posedge CLK, negedge D, 104261.000, -41178.600);
+        $width(posedge CLK, 67624.200);
+        $width(negedge CLK, 156831.000);
     endspecify
 endmodule
 `endcelldefine

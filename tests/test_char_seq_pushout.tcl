@@ -1,0 +1,335 @@
+source [file join $root char char.tcl]
+
+set cases [file join $root tests cases]
+set scratch [file join $root build test_char seq_pushout]
+file delete -force $scratch
+set netlist [extracted zdg_dfc2_1]
+set options [toml::get [toml::read [file join $root signoff zipdelaygen.toml]] spice options]
+set corners [toml::get [toml::read [file join $root signoff zipdelaygen.limits.toml]] corner]
+set cell [cells::get zdg_dfc2_1]
+
+# share of its swing that an RC of tau has made, elapsed s after the start
+# of a straight ramp of length ramp at its input
+proc ramp_share {elapsed tau ramp} {
+    if {$elapsed <= 0} {
+        return 0.0
+    }
+    if {$elapsed <= $ramp} {
+        return [expr {($elapsed - $tau * (1 - exp(-$elapsed / $tau))) / $ramp}]
+    }
+    return [expr {1 - $tau / $ramp * (exp($ramp / $tau) - 1) * exp(-$elapsed / $tau)}]
+}
+
+proc ramp_elapsed {share tau ramp} {
+    set low 0.0
+    set high [expr {$ramp + 60 * $tau}]
+    for {set k 0} {$k < 200} {incr k} {
+        set middle [expr {($low + $high) / 2}]
+        if {[ramp_share $middle $tau $ramp] < $share} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# Constraint in s of the stand-in of char_seq_curve_*.spice at which CLK to
+# Q grows by the push-out. The regeneration from |x0| to 0.9 takes
+# tau/2 ln(0.81 (1 - x0^2) / (0.19 x0^2)), which sets the x0 of the
+# push-out, and the master's RC response to the D ramp gives the time.
+proc stand_in_answer {kind edge scale ramp} {
+    set master [dict create rise [expr {100e-9 * $scale}] fall [expr {200e-9 * $scale}]]
+    set delay [dict create rise [expr {0.5e-6 * $scale}] fall [expr {0.3e-6 * $scale}]]
+    set regen [expr {150e-9 * $scale}]
+    set output [expr {($kind eq "setup") == ($edge eq "rise") ? "rise" : "fall"}]
+    set push [expr {$sequential::push_out * [dict get $delay $output]}]
+    set ratio [expr {exp(2 * $push / $regen) * 0.19 / 0.81}]
+    set x0 [expr {1 / sqrt(1 + $ratio)}]
+    if {$kind eq "setup"} {
+        return [expr {[ramp_elapsed [expr {(1 + $x0) / 2}] [dict get $master $edge] $ramp] - $ramp / 2}]
+    }
+    return [expr {$ramp / 2 - [ramp_elapsed [expr {(1 - $x0) / 2}] [dict get $master $edge] $ramp]}]
+}
+
+# the tables' deck at one point, then the constraint searches of that point
+proc point_searches {corner slew header path folder} {
+    dict set ::char::grids [dict get $corner name] slews [list $slew]
+    dict set ::char::grids [dict get $corner name] loads {4}
+    set job [sequential::deck zdg_dfc2_1 $::cell $corner $header $path $folder {delay}]
+    ngspice::run [list [dict get $job deck]] 1
+    set values [ngspice::measurements [file rootname [dict get $job deck]].log [dict get $job names]]
+    set grid [char::grid $corner]
+    set chosen [lmap search [sequential::searches $grid [sequential::references test $values $grid]] {
+        expr {[dict get $search kind] in {setup hold} ? $search : [continue]}
+    }]
+    set jobs {}
+    dict for {group members} [sequential::groups $chosen] {
+        lappend jobs [sequential::search_deck zdg_dfc2_1 $::cell $corner $header $path $folder $group $members]
+    }
+    return $jobs
+}
+
+proc found {jobs} {
+    set result [dict create]
+    foreach job $jobs {
+        set values [ngspice::measurements [file rootname [dict get $job deck]].log [dict get $job names]]
+        foreach search [dict get $job searches] {
+            dict set result [dict get $search kind]_[dict get $search edge] \
+                [list [expr {[sequential::bisection_value test $values $search [dict get $job deck]] * 1e-9}] \
+                [dict get $search last] [dict get $search delay] [dict get $values settled_[dict get $search tag]]]
+        }
+    }
+    return $result
+}
+
+# stand-ins at a tt-like and an ss-like time scale, each at one point
+set saved [list $char::grids $sequential::points]
+set sequential::points {0}
+set stand_in [dict create]
+try {
+    foreach scale {tt ss} corner_name {tt_027C_0v50 ss_n40C_0v50} slew {55 3500} factor {1 100} {
+        set jobs [point_searches [corner_named $corner_name] $slew "* behavioural stand-in" \
+            [file join $cases char_seq_curve_$scale.spice] [file join $scratch stand_in_$scale]]
+        ngspice::run [lmap job $jobs {dict get $job deck}] 2
+        dict set stand_in $scale [list [found $jobs] $factor [sequential::ramp $slew]]
+    }
+} finally {
+    lassign $saved char::grids sequential::points
+}
+
+# the bisection keeps the passing end, so it lies within one last bracket
+# above the answer; a swapped edge or scale misses by far more
+dict for {scale entry} $stand_in {
+    lassign $entry results factor ramp
+    foreach name {setup_rise setup_fall hold_rise hold_fall} {
+        lassign [split $name _] kind edge
+        lassign [dict get $results $name] value last delay settled
+        set answer [stand_in_answer $kind $edge $factor $ramp]
+        check "stand-in $scale $name [format %.4g [expr {$answer * 1e9}]] ns within one last bracket" {
+            expr {$value >= $answer - 0.05 * $last && $value <= $answer + $last}
+        } 1
+        check "stand-in $scale $name last bracket under 1 % of CLK to Q" {expr {$last < 0.01 * $delay}} 1
+    }
+}
+check "stand-in tt setups differ by over twice the last brackets" {
+    set results [lindex [dict get $stand_in tt] 0]
+    expr {abs([lindex [dict get $results setup_fall] 0] - [lindex [dict get $results setup_rise] 0]) \
+        > 2 * ([lindex [dict get $results setup_fall] 1] + [lindex [dict get $results setup_rise] 1])}
+} 1
+
+# middle-point figures of a Liberty file in s: CLK to Q by Q edge, then
+# setup and hold by D edge
+proc middle_figures {path} {
+    set library [liberty::read $path]
+    set top [lindex [liberty::groups $library library] 0]
+    set flop [lindex [liberty::groups [lindex $top 3] cell zdg_dfc2_1] 0]
+    set figures [dict create]
+    foreach pin [liberty::groups [lindex $flop 3] pin] {
+        foreach timing [liberty::groups [lindex $pin 3] timing] {
+            set type [liberty::attribute [lindex $timing 3] timing_type]
+            if {$type ni {rising_edge setup_rising hold_rising}} {
+                continue
+            }
+            foreach {table name} {cell_rise delay_rise cell_fall delay_fall rise_constraint rise fall_constraint fall} {
+                foreach group [liberty::groups [lindex $timing 3] $table] {
+                    lassign [liberty::table_values $group] index1 index2 rows
+                    set column [expr {[llength $index2] / 2}]
+                    set row [lindex $rows [expr {[llength $index1] / 2}]]
+                    set value [expr {[lindex $row $column] * 1e-9}]
+                    dict set figures [expr {$type eq "rising_edge" ? $name : "[lindex [split $type _] 0]_$name"}] $value
+                    if {$type eq "rising_edge"} {
+                        set longest [expr {[tcl::mathfunc::max {*}[lmap row $rows {lindex $row $column}]] * 1e-9}]
+                        if {![dict exists $figures slowest] || $longest > [dict get $figures slowest]} {
+                            dict set figures slowest $longest
+                        }
+                    }
+                }
+            }
+        }
+    }
+    foreach name {delay_rise delay_fall setup_rise setup_fall hold_rise hold_fall} {
+        if {![dict exists $figures $name]} {
+            error "$path: no $name of zdg_dfc2_1"
+        }
+    }
+    return $figures
+}
+
+proc boundary_figures {path corner_name} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq $corner_name} {
+            set figures [dict create]
+            foreach {name value} [lrange $words 1 end] {
+                if {![string is double -strict $value]} {
+                    error "$path: $name of $corner_name is no number: $value"
+                }
+                dict set figures $name [expr {$value * 1e-9}]
+            }
+            return $figures
+        }
+    }
+    error "$path: no line for $corner_name"
+}
+
+# Second simulation of the middle point: flops on one clock in a plain
+# transient, each preset by a clock pulse 1.5 times the longest CLK to Q of
+# the table's middle load wide, with CLK low for at least 2.5 times that
+# before the edge, with D at the Liberty value, at the
+# larger of 10 % of its size and 5 % of CLK to Q on the violating side, and
+# at the capture boundary of the old definition. Q is read at 1.10 and 1.11
+# times the table's CLK to Q after the clock edge.
+proc second_deck {corner liberty boundary folder} {
+    set vdd [dict get $corner vdd]
+    set slew [lindex [dict get [char::grid $corner] slews] [lindex [char::middle [char::grid $corner]] 0]]
+    set ramp [sequential::ramp $slew]
+    set fast [sequential::ramp [lindex [dict get [char::grid $corner] slews] 0]]
+    set slower [dict get $liberty slowest]
+    set preset [expr {0.1 * $slower}]
+    set opened [expr {$preset + 1.5 * $slower}]
+    set largest 0.0
+    foreach source [list $liberty $boundary] {
+        foreach name {setup_rise setup_fall} {
+            set largest [expr {max($largest, [dict get $source $name])}]
+        }
+    }
+    set edge [expr {$opened + max(2.5 * $slower, 0.5 * $slower + $largest + $ramp)}]
+    set end [expr {$edge + 1.5 * $slower}]
+    set step [expr {[dict get $liberty delay_fall] / 1000}]
+
+    set lines [list "* zdg_dfc2_1 constraints at the middle point from a plain transient" \
+        [string trimright [ngspice::header $corner $::options $::env(PDK_ROOT)]]]
+    lappend lines ".include $::netlist" "vvpwr vpwr 0 $vdd" "vvgnd vgnd 0 0"
+    lappend lines "vclk clk 0 pwl(0 0 [expr {$preset - $fast / 2}] 0 [expr {$preset + $fast / 2}] $vdd\
+        [expr {$opened - $fast / 2}] $vdd [expr {$opened + $fast / 2}] 0 [expr {$edge - $ramp / 2}] 0\
+        [expr {$edge + $ramp / 2}] $vdd 1 $vdd)"
+    set instances {}
+    foreach {case source} [list at $liberty violating $liberty boundary $boundary] {
+        foreach name {setup_rise setup_fall hold_rise hold_fall} {
+            lassign [split $name _] kind data_edge
+            set output [expr {($kind eq "setup") == ($data_edge eq "rise") ? "rise" : "fall"}]
+            set table [dict get $liberty delay_$output]
+            set value [dict get $source $name]
+            if {$case eq "violating"} {
+                set value [expr {$value - max(0.1 * abs($value), 0.05 * $table)}]
+            }
+            set new [expr {$output eq "rise"}]
+            set k [llength $instances]
+            if {$kind eq "setup"} {
+                set middle [expr {$edge - $value}]
+                set wave "0 [expr {!$new * $vdd}] [expr {$middle - $ramp / 2}] [expr {!$new * $vdd}]\
+                    [expr {$middle + $ramp / 2}] [expr {$new * $vdd}] 1 [expr {$new * $vdd}]"
+            } else {
+                set middle [expr {$edge + $value}]
+                set moved [expr {$opened + 0.1 * $slower}]
+                set wave "0 [expr {!$new * $vdd}] $moved [expr {!$new * $vdd}] [expr {$moved + $fast}] [expr {$new * $vdd}]\
+                    [expr {$middle - $ramp / 2}] [expr {$new * $vdd}] [expr {$middle + $ramp / 2}] [expr {!$new * $vdd}]\
+                    1 [expr {!$new * $vdd}]"
+            }
+            lappend lines "vd$k d$k 0 pwl($wave)" "x$k clk d$k vgnd vgnd vpwr vpwr q$k zdg_dfc2_1" "c$k q$k 0 4f"
+            foreach share {1.10 1.11} {
+                lappend lines ".meas tran q${k}_[string map {. _} $share] find v(q$k) at=[expr {$edge + $share * $table}]"
+            }
+            lappend instances [dict create case $case name $name output $output table $table value $value k $k]
+        }
+    }
+    lappend lines ".tran $step $end 0 $step" ".end"
+    return [list [write_deck [file join $folder second.spice] $lines] $instances]
+}
+
+# past 50 % towards the level that Q must take
+proc moved {volts output vdd} {
+    return [expr {$output eq "rise" ? $volts > $vdd / 2 : $volts < $vdd / 2}]
+}
+
+set seconds [dict create]
+foreach corner $corners {
+    set name [dict get $corner name]
+    set liberty [middle_figures [file join $root lib zipdelaygen__$name.lib]]
+    set boundary [boundary_figures [file join $cases flop_capture_boundary.txt] $name]
+    dict set seconds $name [concat [second_deck $corner $liberty $boundary [file join $scratch second_$name]] [list $liberty]]
+}
+ngspice::run [lmap name [dict keys $seconds] {lindex [dict get $seconds $name] 0}] 2
+
+foreach corner_name [dict keys $seconds] {
+    lassign [dict get $seconds $corner_name] deck instances liberty
+    set vdd [dict get [corner_named $corner_name] vdd]
+    set names {}
+    foreach instance $instances {
+        set k [dict get $instance k]
+        lappend names q${k}_1_10 q${k}_1_11
+    }
+    set read [ngspice::measurements [file rootname $deck].log $names]
+    set boundary_misses 0
+    foreach instance $instances {
+        dict with instance {}
+        set by_110 [moved [dict get $read q${k}_1_10] $output $vdd]
+        set by_111 [moved [dict get $read q${k}_1_11] $output $vdd]
+        switch $case {
+            at {
+                check "$corner_name $name at the Liberty value: CLK to Q within 1.11 times the table" {set by_111} 1
+            }
+            violating {
+                check "$corner_name $name on the violating side: CLK to Q over 1.10 times the table" {set by_110} 0
+            }
+            boundary {
+                incr boundary_misses [expr {!$by_111}]
+            }
+        }
+    }
+    check "$corner_name capture boundary of the old definition fails the 1.11 test" {expr {$boundary_misses > 0}} 1
+}
+
+# The ss middle point against a rerun of the same decks with every time
+# step ten times smaller. Each pair must agree within one last bracket and
+# 1 % of CLK to Q.
+set saved [list $char::grids $sequential::points]
+set sequential::points {0}
+try {
+    set ss [corner_named ss_n40C_0v50]
+    set header [ngspice::header $ss $options $env(PDK_ROOT)]
+    set folder [file join $scratch rerun]
+    set normal [point_searches $ss 3500 $header $netlist $folder]
+    set fine {}
+    foreach search_job $normal {
+        set channel [open [dict get $search_job deck] r]
+        set text [read $channel]
+        close $channel
+        set lines [lmap line [split $text \n] {
+            if {[regexp {^tran (\S+) (\S+) 0 (\S+)$} $line -> step stop limit]} {
+                set line "tran [char::value [expr {$step / 10}]] $stop 0 [char::value [expr {$limit / 10}]]"
+            }
+            set line
+        }]
+        set path [file join $folder fine [file tail [dict get $search_job deck]]]
+        write_deck $path $lines
+        lappend fine [dict replace $search_job deck $path]
+    }
+    ngspice::run [lmap each [concat $normal $fine] {dict get $each deck}] 2
+} finally {
+    lassign $saved char::grids sequential::points
+}
+proc first_step {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^tran (\S+) } $text -> step]} {
+        error "$path: no tran line"
+    }
+    return $step
+}
+check "rerun decks hold ten times smaller steps" {
+    expr {abs([first_step [dict get [lindex $fine 0] deck]] * 10 / [first_step [dict get [lindex $normal 0] deck]] - 1) < 1e-5}
+} 1
+set coarse_found [found $normal]
+set fine_found [found $fine]
+foreach name {setup_rise setup_fall hold_rise hold_fall} {
+    lassign [dict get $coarse_found $name] value last delay
+    set other [lindex [dict get $fine_found $name] 0]
+    check "ss middle $name [format %.4g [expr {$value * 1e9}]] ns against [format %.4g [expr {$other * 1e9}]] ns\
+        at a tenth of the step" {expr {abs($value - $other) <= $last + 0.01 * $delay}} 1
+}
