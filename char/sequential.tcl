@@ -176,12 +176,9 @@ proc sequential::references {title values grid} {
     return $references
 }
 
-# Searches of one cell at one corner: setup and hold of each D edge at every
-# pair of data and clock slews, then high and low pulses for each Q edge.
-# A constraint's bracket spans the slower CLK to Q and the whole D ramp
-# either side of the clock edge, because the master can be slower for D
-# falling than Q is for its fall; a pulse's runs from none to the ramp and
-# twice CLK to Q.
+# Searches of one cell at one corner. A constraint's bracket spans the
+# slower CLK to Q and the whole D ramp either side of the clock edge,
+# because the master can be slower for D falling than Q is for its fall.
 proc sequential::searches {grid references} {
     set slews [dict get $grid slews]
     set list {}
@@ -333,16 +330,12 @@ proc sequential::write {path lines} {
     close $channel
 }
 
-# Deck of some searches of one flop at one corner. The flop is first taken
-# through its context: Q held at its level through the operating point, a
-# clock pulse of fast edges 1.5 slower CLK to Q wide, and CLK low for 2.5
-# CLK to Q. The nodes between stacked devices keep the level of the last
-# clock phase for milliseconds, and a start from the operating point alone
-# leaves them at their leakage level, which made CLK to Q up to 5 % shorter
-# near the push-out. Every trial then starts from the operating point with
-# each node of the cell held at its level at the end of the context by a
-# source of 1 mS, released before the first edge. Each setup and hold search
-# first measures CLK to Q with D long settled at its own time step.
+# Deck of some searches of one flop at one corner. The flop first goes once
+# through a clocked context, because the nodes between stacked devices keep
+# the level of their last clock phase for milliseconds and a start from the
+# operating point alone made CLK to Q up to 5 % short near the push-out.
+# Every trial then starts with each node held at its context level by 1 mS,
+# released before the first edge.
 proc sequential::search_deck {name cell corner header netlist folder group searches} {
     set context [sequential::context $name $cell $corner $netlist]
     dict with context {}
@@ -714,12 +707,9 @@ proc sequential::trial_end {search out vdd level} {
     return $lines
 }
 
-# A clock pulse of the tried width at 50 %, both edges at the table's slew.
-# It is the sum of two ramps, so a pulse narrower than its ramp stops short
-# of the rail. A high pulse must pass the new level, which D has held since
-# its context, to Q. A low pulse starts from the high clock of its context,
-# in which D moved to the new level, and must take it into the master
-# before CLK rises again.
+# A pulse of the tried width at 50 %, the sum of two ramps at the table's
+# slew, so that one narrower than its ramp stops short of the rail. A low
+# pulse starts from the high clock of its context.
 proc sequential::pulse_trial {context search start value} {
     dict with context {}
     set ramp [sequential::ramp [dict get $search clock_slew]]

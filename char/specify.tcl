@@ -212,8 +212,7 @@ proc specify::module {name cell libraries source} {
         set clock [dict get $options clocked_on]
         set data [dict get $options next_state]
 
-        # setup and hold share one $setuphold, since IEEE 1364 allows a
-        # negative limit only there and in $recrem, and holds here go negative
+        # one $setuphold per D edge: IEEE 1364 allows a negative hold only there
         foreach {table edge} {rise_constraint posedge fall_constraint negedge} {
             set setup [specify::limit $libraries $name $data $clock setup_rising $table]
             set hold [specify::limit $libraries $name $data $clock hold_rising $table]

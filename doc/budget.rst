@@ -3,7 +3,7 @@ CI time budget
 
 CI runs ``bash .ci/run``, which calls ``make test``: the layout views and their extraction, the unit tests, the band check of every leaf, the enable-contact check, the other views, characterisation and the whole sign-off run with its faults. The specification allows 60 minutes. The CI machine has two cores.
 
-The times below were taken on 2026-12-20 from a fresh clone of commit aecacae, each step started by itself under ``taskset -c 0,1`` so that it had two cores. The whole ``.ci/run`` took 5 min 54 s in a fresh clone of commit 9255f08, which differs from aecacae only in documents and one unit test, on the same two cores with HOME empty. Steps do not add up to it exactly, because each one here was started apart.
+The times below were taken on 2026-12-20 from a fresh clone of commit b6dae4b, each step started by itself under ``taskset -c 2,3`` so that it had two cores, while the whole ``.ci/run`` of the same commit ran in another fresh clone under ``taskset -c 0,1`` with HOME empty and took 29 min 30 s. Steps do not add up to it exactly, because each one here was started apart.
 
 .. list-table::
    :header-rows: 1
@@ -16,37 +16,39 @@ The times below were taken on 2026-12-20 from a fresh clone of commit aecacae, e
    * - layout views of six cells
      - ``make views``
      - 1
-     - 1.1 s
+     - 1.0 s
      - 3 min, with the next two
    * - extraction
      - ``make extract``
      - 2
-     - 3.9 s
+     - 4.1 s
      -
    * - schematics, Verilog and the enable-contact check
      - ``make netlists verilog enables``
      - 1
      - 0.3 s
      -
-   * - unit tests (704 checks, with short ngspice runs on the extracted cells)
+   * - unit tests (801 checks, with ngspice runs on the extracted cells)
      - ``tclsh tests/run.tcl``
      - 2
-     - 62.0 s
+     - 601.0 s
      - 1 min
-   * - characterisation, two corners, one ngspice process for each cell and corner
+   * - characterisation, two corners, seven ngspice processes for the flop at each corner
      - ``make lib JOBS=2``
      - 2
-     - 234.4 s
+     - 1098.5 s
      - 12 min
    * - sign-off run, its four faults included
      - ``signoff run signoff/zipdelaygen.toml``
      - 2
-     - 67.4 s
+     - 61.5 s
      - 27 min, and 8 min for faults
    * - total
      -
      -
-     - 369.1 s
+     - 1766.5 s
      - 55 min with margin
 
-Characterisation is the longest step. zdg_dfc2_1 takes 85 to 100 s for each corner, because every setup, hold and pulse-width entry is a bisection of eight transients after a check of both ends of its bracket. zdg_clkinv_1 and zdg_dcdly_1 take about 70 s for each corner, because every arc is simulated in each side state and every table point is its own transient, against 10 to 14 s for zdg_inv_1. The unit tests now take just over the minute that the plan gives them, most of it in the flop tests, which run sequential decks on a stand-in flop and on the extracted cell (about 25 s), and the flop bench beside a plain deck (about 20 s). The four faults rebuild only the cell that their patch touches (``make views`` for tap_open_tie, ``make cell CELLS=zdg_clkinv_1`` for the two clocked-inverter faults and ``make cell CELLS=zdg_dfc2_1`` for the flop's). The flop bench runs two ngspice processes at each corner, a probe that sizes the time slot and the measurement, about 13 s each corner. Model loading took under a second for each ngspice process here, against the 9 to 21 s that the plan allowed. No routed block is built yet, so its place-and-route time is not in the table.
+Characterisation is the longest step, and zdg_dfc2_1 takes most of it. Its tables, leakage and input runs take 30 s for each corner, and its six search decks 890 to 900 s of one core for each corner (100 to 200 s each). Every constraint search runs 11 to 13 transients (the settled CLK to Q, both ends of the bracket and 8 to 10 halvings), each with a time step of a tenth of its last bracket, and each search deck first runs its clocked context once or twice. zdg_clkinv_1 and zdg_dcdly_1 take 59 to 78 s for each corner and zdg_inv_1 about 10 s. Characterisation is now 1.5 times the plan's 12 minutes.
+
+The unit tests now take ten times the plan's minute. Most of it is tests/test_char_seq_pushout.tcl, about 9 minutes on two cores, which reruns the four constraint searches of the ss middle point at a tenth of their time step, besides the same searches at their own step, the stand-ins at two time scales and the plain second simulation at both corners. The four faults rebuild only the cell that their patch touches (``make views`` for tap_open_tie, ``make cell CELLS=zdg_clkinv_1`` for the two clocked-inverter faults and ``make cell CELLS=zdg_dfc2_1`` for the flop's). No routed block is built yet, so its place-and-route time is not in the table. The whole run ends 30 minutes inside the 60 that the specification allows.

@@ -235,7 +235,7 @@ Each search is resolved by count. The bracket of a constraint spans the slower o
      - 0.50 to 0.995 %
      - 46 to 177 ns
 
-Pulse widths are searched the same way, from no pulse to the ramp plus twice CLK to Q, with the same count and time step rule. Both edges keep the table's slew and the pulse is the sum of the two ramps, so a pulse narrower than its ramp stops short of the rail, as the sign-off's own trial does. The width is measured at 50 %. A high pulse passes when it carries the new level to Q, and a low pulse when it takes the new level into the master before CLK rises again. In both, Q must cross 50 % within twice the settled CLK to Q of the last clock edge. No point ends on a bound, because the narrowest pulse tried has no width and fails at every point, and a search whose narrowest pulse passes stops the run.
+Pulse widths are searched the same way, from no pulse to the ramp plus twice CLK to Q, with the same count and time step rule. Both edges keep the table's slew and the pulse is the sum of the two ramps, so a pulse narrower than its ramp stops short of the rail, as the sign-off's own trial does. The width is measured at 50 %. A high pulse passes when it carries the new level to Q, and a low pulse when it takes the new level into the master before CLK rises again. In both, Q must cross 50 % within twice the table's CLK to Q of the last clock edge. No point ends on a bound, because the narrowest pulse tried has no width and fails at every point, and a search whose narrowest pulse passes stops the run.
 
 The capture boundary (the latest D that is still stored, whatever the delay) and the push-out constraint differ most for a falling D, whose X rises through the stacked pMOS of the master clocked inverter, so that CLK to Q grows gradually. The boundary figures below come from the same search decks, with the context of the committed run, run on 2026-12-20 with the deadline at four times the settled CLK to Q at the middle point of each corner (55 ns or 3.5 us slews, 4 fF). The push-out figures are those of the committed Liberty. At ss the hold of a rising D reaches its boundary within one last bracket (0.94 us) of the push-out, so both searches end on the same value.
 
