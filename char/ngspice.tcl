@@ -81,18 +81,22 @@ proc ngspice::measurements {log names} {
     return $result
 }
 
-# lines of one subcircuit's body, continuation lines joined
-proc ngspice::subckt_body {path cell} {
+# words of each line of a netlist, continuation lines joined
+proc ngspice::netlist_lines {path} {
     if {[catch {open $path r} channel]} {
         error "cannot read netlist $path"
     }
     set text [read $channel]
     close $channel
     regsub -all {\n\+} $text " " text
+    return [lmap line [split $text \n] {regexp -all -inline {\S+} $line}]
+}
+
+# lines of one subcircuit's body
+proc ngspice::subckt_body {path cell} {
     set body {}
     set inside 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
+    foreach words [ngspice::netlist_lines $path] {
         set first [string tolower [lindex $words 0]]
         if {!$inside} {
             if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
@@ -110,16 +114,9 @@ proc ngspice::subckt_body {path cell} {
     error [expr {$inside ? "no .ends for $cell in $path" : "no .subckt $cell in $path"}]
 }
 
-# ports of a subcircuit as written, continuation lines joined
+# ports of a subcircuit as written
 proc ngspice::subckt_ports {path name} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read netlist $path"
-    }
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
+    foreach words [ngspice::netlist_lines $path] {
         if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] $name]} {
             set ports {}
             foreach word [lrange $words 2 end] {
