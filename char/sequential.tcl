@@ -3,18 +3,15 @@ namespace eval sequential {}
 # grid slews of the constraint, pulse-width and input energy tables
 set sequential::points {0 3 6}
 
-# setup and hold where CLK to Q has grown by push_out over its settled
-# value; every search ends under resolution of that CLK to Q, with
-# bracket_steps time steps in its last bracket
+# push-out, search resolution, time steps per last bracket
 set sequential::push_out 0.1
 set sequential::resolution 0.01
 set sequential::bracket_steps 10
 
-# most that CLK to Q with D settled in a search may differ from its table
+# settled CLK to Q against its table
 set sequential::settled_error 0.05
 
-# Q of a pulse trial must pass 50 % within this many CLK to Q delays of the
-# last clock edge; near the narrowest pulse the delay grows without bound
+# pulse deadline in CLK to Q delays
 set sequential::pulse_late 2.0
 
 # time steps per settling time of Q: delay tables, input runs
@@ -99,10 +96,7 @@ proc sequential::source {node points} {
     return [list "alter @v$node\[dc\] = [lindex $points 1]" "alter @v$node\[pwl\] = \[ $points \]"]
 }
 
-# Pass test of one trial, in ngspice's control language, leaving 1 or 0 in
-# vector result. The trial passes when Q (node) has crossed 50 % towards
-# level by the deadline, stays past 50 % until finish, and ends within 10 %
-# of that rail. deadline and finish are vectors.
+# pass test: Q past 50 % from the deadline to finish, ending within 10 % of the rail
 proc sequential::capture {result node level deadline finish vdd} {
     set half [char::value [expr {0.5 * $vdd}]]
     set lines [list "if $deadline ge $finish" "echo Error: deadline of $result past the end of its run" "end"]
@@ -118,11 +112,8 @@ proc sequential::capture {result node level deadline finish vdd} {
     return $lines
 }
 
-# Bisection between a failing lower and a passing upper value, halved count
-# times. trial is a command prefix that takes the name of the vector to try
-# and returns lines that set vector pass. Both ends are tried first, and the
-# halvings run only if the upper passes and the lower fails; upper_TAG and
-# lower_TAG print their verdicts and high_TAG the least passing value found.
+# Bisection from a failing lower to a passing upper end, halved count times
+# once both ends are tried; prints upper_TAG, lower_TAG and high_TAG.
 proc sequential::bisect {tag lower upper count trial} {
     set value value_$tag
     set lines [list "let $value = [char::value $upper]"]
@@ -145,7 +136,7 @@ proc sequential::persistent {tag} {
     return [lmap name {value upper lower low high settled} {string cat "let ${name}_$tag = 0"}]
 }
 
-# least count of halvings that brings span under the resolution of delay
+# halvings to the resolution
 proc sequential::halvings {span delay} {
     if {![string is double -strict $span] || ![string is double -strict $delay] || !($span > 0) || !($delay > 0)} {
         error "a search needs a span and a CLK to Q above zero, not $span s and $delay s"
@@ -157,8 +148,7 @@ proc sequential::halvings {span delay} {
     return $count
 }
 
-# settled CLK to Q and Q slew in s at the middle load, by Q edge and clock
-# point, from the values of a deck with the delay tables
+# settled CLK to Q and Q slew at the middle load
 proc sequential::references {title values grid} {
     set slews [dict get $grid slews]
     set middle_load [lindex [char::middle $grid] 1]
@@ -176,9 +166,9 @@ proc sequential::references {title values grid} {
     return $references
 }
 
-# Searches of one cell at one corner. A constraint's bracket spans the
-# slower CLK to Q and the whole D ramp either side of the clock edge,
-# because the master can be slower for D falling than Q is for its fall.
+# Constraint brackets span the slower CLK to Q and the whole D ramp either
+# side of the edge, because the master can be slower for D falling than Q
+# is for its fall.
 proc sequential::searches {grid references} {
     set slews [dict get $grid slews]
     set list {}
@@ -220,7 +210,7 @@ proc sequential::search {tag kind edge output data_slew clock_slew point row col
         lower $lower upper $upper halvings $count last $last step [expr {$last / $sequential::bracket_steps}]]
 }
 
-# range of halvings, last bracket and time step of the searches, as a line
+# resolution line
 proc sequential::resolution_text {title searches} {
     set parts {}
     foreach kinds {{setup hold} {high low}} label {constraints pulses} {
@@ -238,7 +228,7 @@ proc sequential::resolution_text {title searches} {
     return "$title: [join $parts {; }]"
 }
 
-# searches of a deck, by kind and by D edge for the constraints
+# decks by kind and D edge
 proc sequential::groups {searches} {
     set groups [dict create]
     foreach search $searches {
@@ -314,7 +304,7 @@ proc sequential::deck {name cell corner header netlist folder {parts {delay leak
     return [dict create deck $path names $names pins $pins parts $parts]
 }
 
-# title, models, netlist, supplies and the cell
+# deck head
 proc sequential::head {context corner header netlist what} {
     dict with context {}
     set lines [list "$name at [dict get $corner name], ${what}written by char/sequential.tcl"]
@@ -330,12 +320,11 @@ proc sequential::write {path lines} {
     close $channel
 }
 
-# Deck of some searches of one flop at one corner. The flop first goes once
-# through a clocked context, because the nodes between stacked devices keep
-# the level of their last clock phase for milliseconds and a start from the
-# operating point alone made CLK to Q up to 5 % short near the push-out.
-# Every trial then starts with each node held at its context level by 1 mS,
-# released before the first edge.
+# The nodes between stacked devices keep the level of their last clock
+# phase for milliseconds, and from the operating point alone CLK to Q came
+# out up to 5 % short near the push-out. So each deck takes the flop once
+# through a clocked context, and every trial starts with each node held at
+# its context level by 1 mS, released before the first edge.
 proc sequential::search_deck {name cell corner header netlist folder group searches} {
     set context [sequential::context $name $cell $corner $netlist]
     dict with context {}
@@ -419,8 +408,7 @@ proc sequential::context_of {search} {
     error "no context for a search of kind [dict get $search kind]"
 }
 
-# context of the settled trial: D moves to the level to store after the
-# clock pulse, which stored the other level
+# context of the settled trial
 proc sequential::settled_of {search} {
     set stored [expr {[dict get $search output] eq "rise"}]
     return [list [expr {!$stored}] [expr {!$stored}] $stored after 0]
@@ -430,7 +418,7 @@ proc sequential::context_key {search} {
     return [join [sequential::context_of $search] ""]
 }
 
-# the context run, which leaves the level of every node in context_KEY_NODE
+# context run into context_KEY_NODE
 proc sequential::context_run {context levels key inner slower step} {
     dict with context {}
     lassign $levels stored first last moves high
@@ -465,14 +453,14 @@ proc sequential::context_run {context levels key inner slower step} {
     return $lines
 }
 
-# holds at the levels of a context
+# holds at a context's levels
 proc sequential::transplant {key inner out} {
     set lines [lmap node $inner {string cat "alter @vhold_$node\[dc\] = \$&context_${key}_$node"}]
     lappend lines "alter @vpreset\[dc\] = \$&context_${key}_$out"
     return $lines
 }
 
-# nodes inside a subcircuit, from the element lines of its netlist
+# nodes inside a subcircuit
 proc sequential::inner_nodes {path name} {
     set ports [string tolower [ngspice::subckt_ports $path $name]]
     set nodes {}
@@ -640,19 +628,16 @@ proc sequential::input_part {context} {
     return [list $lines $names]
 }
 
-# the greater of two expressions in ngspice's control language
+# greater of two, in ngspice
 proc sequential::larger {first second} {
     return "(($first) gt ($second)) * ($first) + (($first) le ($second)) * ($second)"
 }
 
-# level of a rail as a number
 proc sequential::level {vdd high} {
     return [char::value [expr {$high ? $vdd : 0.0}]]
 }
 
-# Setup: D moves from the old level to the new one value before the clock
-# edge. Hold: D holds the level to store and leaves it value after the edge,
-# with Q at the other level.
+# D moves value before the edge (setup) or after it (hold)
 proc sequential::constraint_trial {context search start value} {
     dict with context {}
     set data_ramp [sequential::ramp [dict get $search data_slew]]
@@ -674,7 +659,7 @@ proc sequential::constraint_trial {context search start value} {
     return [concat $lines [sequential::trial_end $search $out $vdd [expr {[dict get $search output] eq "rise"}]]]
 }
 
-# CLK to Q with D long settled at the level to store, from its own context
+# CLK to Q with D long settled
 proc sequential::settled_trial {context search start} {
     dict with context {}
     set ramp [sequential::ramp [dict get $search clock_slew]]
@@ -773,9 +758,7 @@ proc sequential::leakage_figures {title pins values deck vdd} {
     return $leakage
 }
 
-# Result of one search in ns: the least passing value found. The passing
-# end of the bracket must pass, the failing end must fail, and CLK to Q with
-# D settled must agree with the table.
+# least passing value of a search in ns, bracket and settled CLK to Q checked
 proc sequential::bisection_value {title values search deck} {
     dict with search {}
     set text "$title: $kind of [expr {$kind in {setup hold} ? "D $edge" : "CLK for Q $edge"}],\
@@ -798,8 +781,7 @@ proc sequential::bisection_value {title values search deck} {
     return [expr {$high * 1e9}]
 }
 
-# liberty figures of one flop at one corner from the output of its deck and
-# of its search decks
+# liberty figures of one flop at one corner
 proc sequential::figures {name cell corner job searches} {
     set grid [char::grid $corner]
     set vdd [dict get $corner vdd]

@@ -92,7 +92,7 @@ proc bench_figure {result name} {
     return $value
 }
 
-# a corner of the list in the test's global corners
+# corner by name
 proc corner_named {name} {
     foreach corner $::corners {
         if {[dict get $corner name] eq $name} {

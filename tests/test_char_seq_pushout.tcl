@@ -8,8 +8,7 @@ set options [toml::get [toml::read [file join $root signoff zipdelaygen.toml]] s
 set corners [toml::get [toml::read [file join $root signoff zipdelaygen.limits.toml]] corner]
 set cell [cells::get zdg_dfc2_1]
 
-# share of its swing that an RC of tau has made, elapsed s after the start
-# of a straight ramp of length ramp at its input
+# share of its swing that an RC has made, elapsed after a ramp starts
 proc ramp_share {elapsed tau ramp} {
     if {$elapsed <= 0} {
         return 0.0
@@ -52,7 +51,7 @@ proc stand_in_answer {kind edge scale ramp} {
     return [expr {$ramp / 2 - [ramp_elapsed [expr {(1 - $x0) / 2}] [dict get $master $edge] $ramp]}]
 }
 
-# the tables' deck at one point, then the constraint searches of that point
+# constraint searches at one point
 proc point_searches {corner slew header path folder} {
     dict set ::char::grids [dict get $corner name] slews [list $slew]
     dict set ::char::grids [dict get $corner name] loads {4}
@@ -83,7 +82,7 @@ proc found {jobs} {
     return $result
 }
 
-# stand-ins at a tt-like and an ss-like time scale, each at one point
+# stand-ins at tt-like and ss-like time scales
 set saved [list $char::grids $sequential::points]
 set sequential::points {0}
 set stand_in [dict create]
@@ -98,8 +97,7 @@ try {
     lassign $saved char::grids sequential::points
 }
 
-# the bisection keeps the passing end, so it lies within one last bracket
-# above the answer; a swapped edge or scale misses by far more
+# the passing end lies within one last bracket above the answer
 dict for {scale entry} $stand_in {
     lassign $entry results factor ramp
     foreach name {setup_rise setup_fall hold_rise hold_fall} {
@@ -118,8 +116,7 @@ check "stand-in tt setups differ by over twice the last brackets" {
         > 2 * ([lindex [dict get $results setup_fall] 1] + [lindex [dict get $results setup_rise] 1])}
 } 1
 
-# middle-point figures of a Liberty file in s: CLK to Q by Q edge, then
-# setup and hold by D edge
+# middle-point figures of a Liberty file in s
 proc middle_figures {path} {
     set library [liberty::read $path]
     set top [lindex [liberty::groups $library library] 0]
@@ -176,13 +173,9 @@ proc boundary_figures {path corner_name} {
     error "$path: no line for $corner_name"
 }
 
-# Second simulation of the middle point: flops on one clock in a plain
-# transient, each preset by a clock pulse 1.5 times the longest CLK to Q of
-# the table's middle load wide, with CLK low for at least 2.5 times that
-# before the edge, with D at the Liberty value, at the
-# larger of 10 % of its size and 5 % of CLK to Q on the violating side, and
-# at the capture boundary of the old definition. Q is read at 1.10 and 1.11
-# times the table's CLK to Q after the clock edge.
+# Second simulation of the middle point in a plain deck: each flop preset by
+# a clock pulse, D at the Liberty value, past it on the violating side and
+# at the old capture boundary, Q read at 1.10 and 1.11 times the table.
 proc second_deck {corner liberty boundary folder} {
     set vdd [dict get $corner vdd]
     set slew [lindex [dict get [char::grid $corner] slews] [lindex [char::middle [char::grid $corner]] 0]]
@@ -284,9 +277,7 @@ foreach corner_name [dict keys $seconds] {
     check "$corner_name capture boundary of the old definition fails the 1.11 test" {expr {$boundary_misses > 0}} 1
 }
 
-# The ss middle point against a rerun of the same decks with every time
-# step ten times smaller. Each pair must agree within one last bracket and
-# 1 % of CLK to Q.
+# ss middle point against a rerun at a tenth of every time step
 set saved [list $char::grids $sequential::points]
 set sequential::points {0}
 try {

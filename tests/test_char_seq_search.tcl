@@ -10,7 +10,7 @@ fails "no span" {sequential::halvings 0.0 1e-6} "a search needs a span and a CLK
 fails "negative CLK to Q" {sequential::halvings 1e-6 -1e-6} "a search needs a span*"
 fails "garbled CLK to Q" {sequential::halvings 1e-6 1e-6x} "a search needs a span*"
 
-# one point of the tt grid, Q rising slower than it falls, then the other way
+# one tt point, Q rise slower, then Q fall slower
 set grid [dict create slews {55} loads {4} settle {rise 250 fall 30}]
 set saved $sequential::points
 set sequential::points {0}
@@ -37,13 +37,13 @@ proc pick {searches tag} {
     error "no search $tag"
 }
 
-# a setup of D rising takes the CLK to Q of a rising Q, a hold of D rising that of a falling Q
+# Q edge of each search
 foreach {tag output} {setup_rise_0_0 rise setup_fall_0_0 fall hold_rise_0_0 fall hold_fall_0_0 rise high_rise_0 rise low_fall_0 fall} {
     check "$tag against a $output of Q" {dict get [pick $slow_rise $tag] output} $output
 }
 near "setup of D falling pushed out from the falling CLK to Q" {dict get [pick $slow_rise setup_fall_0_0] delay} 0.8e-6 1e-12
 
-# the bracket spans the slower CLK to Q and the D ramp, whichever edge is slower
+# brackets from the slower CLK to Q
 foreach searches [list $slow_rise $slow_fall] label {{rise slower} {fall slower}} {
     near "setup bracket, $label" {dict get [pick $searches setup_fall_0_0] upper} [expr {1.2e-6 + 55e-9 / 0.6}] 1e-12
     near "hold bracket, $label" {dict get [pick $searches hold_rise_0_0] lower} [expr {-(1.2e-6 + 55e-9 / 0.6)}] 1e-12
@@ -64,7 +64,7 @@ check "resolution line" {sequential::resolution_text test $slow_rise} \
     "test: constraints halved 8 to 9 times, last bracket 0.631 to 0.841 % of CLK to Q, time step 0.5046 to 1.009 ns;\
  pulses halved 8 to 8 times, last bracket 0.811 to 0.826 % of CLK to Q, time step 0.6608 to 0.9733 ns"
 
-# a search deck as written: the settled trial and every tran at the search's step
+# one search deck as written
 set corner [dict create name tt_027C_0v50 process tt vdd 0.5 temp 27]
 set search [pick $slow_rise setup_rise_0_0]
 set job [sequential::search_deck zdg_dfc2_1 [cells::get zdg_dfc2_1] $corner "* no models" \
@@ -84,7 +84,7 @@ check "Q and the nodes held only through the operating point" {
     "alter @vtransplant\[pwl\] = \[ 0 1 [char::value [expr {5 * [dict get $search step]}]] 0 1 0 \]"]
 check "names" {dict get $job names} {settled_setup_rise_0_0 upper_setup_rise_0_0 lower_setup_rise_0_0 high_setup_rise_0_0}
 
-# the greater of two vectors in ngspice, in both orders and with a tie
+# greater of two in ngspice
 set lines [list "* larger" "v1 a 0 1" "r1 a 0 1" ".control" "op"]
 foreach {name first second} {first 5e-6 3e-6 second 3e-6 5e-6 tie 4e-6 4e-6} {
     lappend lines "let $name = [sequential::larger $first $second]" "print $name"
@@ -97,7 +97,7 @@ check "greater of two in ngspice" {
     lmap name {first second tie} {expr {[dict get $values $name] * 1e6}}
 } {5.0 5.0 4.0}
 
-# contexts: a setup starts from the old level, a hold from the level it keeps with Q at the other
+# contexts
 check "context of a setup of D rising" {sequential::context_of [pick $slow_rise setup_rise_0_0]} {0 0 0 none 0}
 check "context of a hold of D rising" {sequential::context_of [pick $slow_rise hold_rise_0_0]} {1 1 0 after 0}
 check "context of a low pulse for Q falling" {sequential::context_of [pick $slow_rise low_fall_0]} {1 1 0 during 1}

@@ -37,8 +37,7 @@ foreach corner {tt_027C_0v50 ss_n40C_0v50} {
     } {bus_0_0 {{E[0]}}}
 }
 
-# the $setuphold limits of the flop model as {posedge {SETUP HOLD} negedge
-# {SETUP HOLD}}; Icarus runs no timing checks, so the text is read
+# Icarus runs no timing checks, so the model text is read
 proc setuphold_limits {model} {
     set channel [open $model r]
     set text [read $channel]
@@ -66,8 +65,7 @@ proc setuphold_limits {model} {
     return [dict create posedge [dict get $limits posedge] negedge [dict get $limits negedge]]
 }
 
-# each limit against the first entry of its table, rounded as the model
-# writes it
+# limits against the first table entries
 proc setuphold_against {limits library} {
     set cell [specify::cell_group $library zdg_dfc2_1]
     set pin [lindex [liberty::groups [lindex $cell 3] pin D] 0]
@@ -96,7 +94,7 @@ proc setuphold_against {limits library} {
     return $compared
 }
 
-# setup plus hold of each D edge, which must be above zero
+# setup plus hold above zero
 proc setuphold_margins {limits} {
     set margins [dict create]
     dict for {edge pair} $limits {
