@@ -612,7 +612,8 @@ proc char::main {arguments} {
             set header [ngspice::header $corner $spice $::env(PDK_ROOT)]
             set folder [file join $work $name [dict get $corner name]]
             if {[dict exists $cell ff]} {
-                set job [sequential::deck $name $cell $corner $header $netlist $folder]
+                set job [dict merge [sequential::deck $name $cell $corner $header $netlist $folder] \
+                    [dict create header $header netlist $netlist folder $folder]]
             } else {
                 set job [char::deck $name $cell $corner $header $netlist $folder]
             }
@@ -630,7 +631,6 @@ proc char::main {arguments} {
         if {![dict exists $cell ff]} {
             continue
         }
-        set netlist [char::netlist [dict get $options --netlists] $name]
         foreach corner $corners {
             set corner_name [dict get $corner name]
             set job [dict get $jobs $name $corner_name]
@@ -638,11 +638,10 @@ proc char::main {arguments} {
             set grid [char::grid $corner]
             set list [sequential::searches $grid [sequential::references "$name at $corner_name" $values $grid]]
             puts [sequential::resolution_text "$name at $corner_name" $list]
-            set header [ngspice::header $corner $spice $::env(PDK_ROOT)]
-            set folder [file join $work $name $corner_name]
             set search_jobs {}
             dict for {group members} [sequential::groups $list] {
-                set search_job [sequential::search_deck $name $cell $corner $header $netlist $folder $group $members]
+                set search_job [sequential::search_deck $name $cell $corner [dict get $job header] [dict get $job netlist] \
+                    [dict get $job folder] $group $members]
                 lappend search_jobs $search_job
                 lappend more [dict get $search_job deck]
             }

@@ -171,6 +171,10 @@ proc sequential::references {title values grid} {
 # is for its fall.
 proc sequential::searches {grid references} {
     set slews [dict get $grid slews]
+    set slowest [dict create]
+    foreach clock $sequential::points {
+        dict set slowest $clock [expr {max([dict get $references rise $clock delay], [dict get $references fall $clock delay])}]
+    }
     set list {}
     foreach kind {setup hold} {
         foreach edge {rise fall} {
@@ -178,7 +182,7 @@ proc sequential::searches {grid references} {
             foreach data $sequential::points row [lsearch -all $sequential::points *] {
                 foreach clock $sequential::points column [lsearch -all $sequential::points *] {
                     set reference [dict get $references $output $clock]
-                    set slower [expr {max([dict get $references rise $clock delay], [dict get $references fall $clock delay])}]
+                    set slower [dict get $slowest $clock]
                     set span [expr {$slower + [sequential::ramp [lindex $slews $data]]}]
                     lappend list [sequential::search ${kind}_${edge}_${row}_$column $kind $edge $output \
                         [lindex $slews $data] [lindex $slews $clock] $clock $row $column $reference $slower [expr {-$span}] $span]
@@ -190,7 +194,7 @@ proc sequential::searches {grid references} {
         foreach edge {rise fall} {
             foreach clock $sequential::points row [lsearch -all $sequential::points *] {
                 set reference [dict get $references $edge $clock]
-                set slower [expr {max([dict get $references rise $clock delay], [dict get $references fall $clock delay])}]
+                set slower [dict get $slowest $clock]
                 set slew [lindex $slews $clock]
                 set widest [expr {[sequential::ramp $slew] + 2 * [dict get $reference delay]}]
                 lappend list [sequential::search ${kind}_${edge}_$row $kind $edge $edge $slew $slew $clock $row 0 \
