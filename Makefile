@@ -8,8 +8,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := $(wildcard leaf/*.mag leaf/*.spice) leaf/sizes.tcl
 GEN := tech/template.tcl gen/recipes.tcl gen/build.tcl
 CHAR := $(wildcard char/*.tcl)
+KITLEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
-.PHONY: all views netlists extract lib verilog update cell enables test unit signoff balance clean
+.PHONY: all views netlists extract lib verilog block update cell enables test unit signoff balance clean
 
 all: lib verilog
 
@@ -18,6 +19,7 @@ netlists: $(CELLS:%=build/cells/%.spice)
 extract: build/extracted.stamp
 lib: build/lib.stamp
 verilog: $(CELLS:%=build/verilog/%.v)
+block: build/block/zdg_core.gds
 
 build/views.stamp: $(GEN) $(LEAVES)
 	@mkdir -p build
@@ -32,6 +34,19 @@ build/cells/%.spice: gen/netlist.tcl gen/recipes.tcl $(LEAVES)
 build/extracted.stamp: build/views.stamp $(CELLS:%=cells/%.spice) $(CONFIG)
 	signoff extract $(CONFIG) $(CELLS)
 	@touch $@
+
+# the core block, placed and routed on the cells as now drawn
+build/block/zipdelaygen.tlef: block/techlef.tcl build/views.stamp
+	tclsh block/techlef.tcl $(KITLEF) build/lef/unitzdg.lef $@
+
+build/block/zdg_core.odb: build/block/zipdelaygen.tlef block/flow.tcl block/taps.tcl block/core.v
+	openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 \
+		|| { tail -20 build/block/flow.log; exit 1; }
+
+build/block/zdg_core.gds: build/block/zdg_core.odb block/stream.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) block/stream.tcl > build/block/stream.log 2>&1 \
+		|| { tail -20 build/block/stream.log; exit 1; }
+	@test -s $@ || { echo "block/stream.tcl wrote no $@"; exit 1; }
 
 # one ngspice process for each cell and corner, JOBS at a time
 build/lib.stamp: build/extracted.stamp $(CHAR) $(CONFIG) $(LIMITS)
@@ -64,7 +79,7 @@ unit: extract
 	tclsh tests/run.tcl
 	tclsh gen/bands.tcl leaf/*.mag
 
-signoff: all netlists
+signoff: all netlists block
 	signoff run $(CONFIG)
 
 test: unit

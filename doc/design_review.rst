@@ -31,7 +31,7 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - The full block needs cells not drawn yet, and without fill a gap breaks nwell.2a.
      - high
      - block/core.v from the central cells is the routed block until every cell exists. zdg_fill_1 is drawn now.
-     - zdg_fill_1 passes drc, abutment and leak_fill_1. The block is issue 5.
+     - zdg_fill_1 passes drc, abutment and leak_fill_1. block/core.v is routed by block/flow.tcl with zdg_fill_1 in every gap, and its GDS passes the sign-off's routed check.
    * - R5
      - The ngspice default gmin of 1e-12 S swamps sub-pA leakage.
      - medium
@@ -76,7 +76,7 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - Wide cells against the tap pattern of tapcell.
      - medium
      - Tap gaps at least as wide as the widest cell in every row.
-     - issue 5.
+     - block/flow.tcl stops when a cell is wider than the gap between taps (tests/test_block.tcl, a cell one site too wide).
    * - R14
      - Hand-drawn leaves drift from the template.
      - low
@@ -146,7 +146,7 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - A 13-site finger makes zdg_dcdly_2 31 sites (14.26 um) and zdg_dcdly_4 57 sites (26.22 um). Taps at 13.8 um in the first and last rows leave 29 sites between them.
      - medium
      - Tap every row, the first and last included, at 60 sites (27.6 um). Three rows of 57-site stand-ins between taps 60 sites apart gave no error in Magic's full rules, LU.2 and LU.3 included.
-     - the block flow of issue 5.
+     - block/flow.tcl places the taps at 60 sites in every row, and the routed check passes. Fault block_tap_pitch taps at 90 sites, and Magic's LU.2 and LU.3 fail the routed check.
    * - R28
      - The patched leaf of clkinv_1_halved_pmos adds a poly.7 error beside the wide finger.
      - low
@@ -171,7 +171,7 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - zdg_dfc2_1 carries S, X and XB on met2 inside the cell. Power straps drawn on met2 across it short VPWR to S (eight copies, straps at a 25 um pitch), and a met2 pad of a met1-to-met4 via stack on the VPWR rail came 0.095 um from the S wire where it rose to y = 2.10 um over the Q pin. The router reported no violation in either case.
      - high
      - Every met2 shape of the cell now keeps 0.325 um from both rail centres (the piece over the Q pin runs at y 1.83 to 2.055 um), so a via stack on a rail clears it. A block must not draw met2 straps over zdg_dfc2_1, and doc/library.rst says so.
-     - the block flow and its routed check (issue 5).
+     - The core block's straps are on met4 over the tap columns, and its routed check passes with zdg_dfc2_1 placed.
    * - R33
      - CKP runs 19.3 um on met1 next to the VGND rail and CKN, 6.76 fF of wire on one balanced inverter. It is the slowest edge in the cell (414 ns rise at tt, 46.4 us at ss), and without those two capacitances the rising CLK to Q falls from 1161 to 837 ns at tt and from 115.3 to 80.6 us at ss.
      - medium
@@ -186,7 +186,7 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - zdg_dfc2_1 is 55 sites (25.3 um, 60.2 um²), 3.0 times sky130_fd_sc_hd__dfxtp_1, against the plan's 30 to 40 sites. Between taps 13.8 um apart in the first and last rows it does not fit.
      - low
      - Taps at 60 sites in every row (R27) leave 59 sites between them. doc/library.rst gives the width, the ratio and its cause.
-     - the block flow of issue 5.
+     - zdg_dfc2_1 is placed between taps in the core block, and its routed check passes.
    * - R36
      - The thesis setup time (D at 80 % to X at 80 %) is 1.4 to 2.8 times the bisected capture boundary (tt, D rising: 176 against 122 ns; ss, D falling: 86.1 against 48.1 us), so it overstates the setup that a user needs.
      - low

@@ -426,4 +426,62 @@ The tie resistance is read from the layout by benches/tie.tcl, because the extra
 Using the library
 -----------------
 
-Rows use the unitzdg site (lef/unitzdg.lef) and may be flipped, so that neighbouring rows share rails. Every cell has VPWR and VGND rails in met1 across its whole width; the logic cells and zdg_fill_1 also have VPB on nwell and VNB on pwell, which zdg_tap_1 ties to the rails. Place a zdg_tap_1 so that no cell lies more than 15 um from one, and fill every gap with zdg_fill_1. Signal pins are on li1. zdg_dfc2_1 has met2 inside, kept 0.325 um from both rail centres, so power straps must not run on met2 over it, while via stacks to higher straps on the rails clear it (design review R32). A routed block that shows the flow is the subject of a later issue.
+Rows use the unitzdg site (0.46 by 2.38 um, lef/unitzdg.lef) and may be flipped, so that neighbouring rows share rails. A router needs a technology LEF that holds the site. ``make block`` writes one in build/block/zipdelaygen.tlef, which is the kit's sky130_fd_sc_hd__nom.tlef with the unitzdg site added by block/techlef.tcl. The row height is seven met1 pitches, so the kit's track grid fits the rows when the core origin lies on a multiple of 0.46 um in x and 0.34 um in y. Signal pins are on li1 and are reached through an mcon on the li1 tracks (x pitch 0.46 um, offset 0.23 um), so the router's lowest signal layer is met1.
+
+Every cell has VPWR and VGND rails in met1 across its whole width. The logic cells and zdg_fill_1 also have VPB on nwell and VNB on pwell, which must be connected globally to VPWR and VGND, because only zdg_tap_1 ties the wells to the rails. Place a zdg_tap_1 so that no cell lies more than 15 um from one. Taps every 60 sites (27.6 um) in every row, the first and last included, keep every point within 13.8 um of a tap and leave gaps of 59 sites, which hold the widest cell, zdg_dfc2_1 (55 sites). OpenROAD's tapcell halves its distance in the first and last rows, and the 13.8 um it then needs there leaves gaps of 29 sites, so block/flow.tcl places the taps itself. Fill every gap with zdg_fill_1, because two nwell bands closer than 1.27 um break nwell.2a.
+
+zdg_dfc2_1 has met2 inside, kept 0.325 um from both rail centres, so power straps must not run on met2 over it, while via stacks to higher straps on the rails clear it (design review R32). The core block puts its met4 straps over the tap columns, where no cell has any wire.
+
+Core block
+~~~~~~~~~~
+
+block/core.v (module zdg_core) is a five-stage ring of zdg_dcdly_1, whose last node drives a zdg_clkinv_1 gated by en and a zdg_inv_1 to the output. Its middle node is sampled by zdg_dfc2_1. It uses every central row cell and is the routed block of the sign-off until every cell of the specification is drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - e[4:0]
+     - input
+     - E[0] of each ring stage, which adds its clocked-inverter finger when high
+   * - en
+     - input
+     - CLK of zdg_clkinv_1, which drives the output node while high
+   * - clk
+     - input
+     - clock of zdg_dfc2_1
+   * - out
+     - output
+     - ring node after zdg_clkinv_1 and zdg_inv_1
+   * - q
+     - output
+     - ring node 2, sampled on the rising edge of clk
+   * - VPWR, VGND
+     - supply
+     - met4 straps over the tap columns
+
+block/flow.tcl runs in OpenROAD on the cells' LEF in build/lef. It makes three rows of 121 sites with a margin of 10 sites and two rows around the core, places zdg_tap_1 at sites 0, 60 and 120 of every row, and stops when a cell is wider than the 59 sites between taps or a row does not end on a tap. The supply has met1 rails on the rows and one met4 strap (0.46 um) over each tap column, VGND at sites 0 and 120 and VPWR at site 60, joined to the rails by via stacks. Then come the pins on met2 and met3, global and detailed placement, global and detailed routing on met1 to met4, and zdg_fill_1 in every gap. The flow stops when the router leaves any violation. It writes zdg_core.odb, .def and .v in build/block/, and block/stream.tcl streams the routed DEF over the cells' own GDS with Magic into build/block/zdg_core.gds, with every cell read as it was drawn.
+
+The results below are from ``make block`` on 2026-12-20 with the cells of commit 0f32c95. Two runs wrote the same DEF, and the run times are from two more runs of each step on a machine otherwise idle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - die
+     - 64.86 by 16.66 um (1080.6 um²)
+   * - core
+     - 55.66 by 7.14 um (397.4 um²), three rows of 121 sites
+   * - instances
+     - 8 logic cells, 9 taps, 191 fill
+   * - cell area, taps included
+     - 188.3 um² (172 sites), utilisation 47.4 %
+   * - signal wire
+     - 220.1 um (met1 122.3, met2 95.3, met3 2.5 um), 15 nets
+   * - run time, one core
+     - 3.8 to 3.9 s for placement and routing, 0.6 to 0.9 s for the GDS
+
+The cell area is 172 sites of 0.46 by 2.38 um, and the 191 fill cells take exactly the other 191 sites of the 363 in the core. The wire length is OpenROAD's. The centre lines of the routed segments in the DEF, summed separately, give 221.0 um. The sign-off's routed check found every cell as now drawn, 144 devices matched in LVS and no violation in Magic or KLayout DRC. It does not check the block's timing, antennas or density, and no simulation of the routed block has been run.

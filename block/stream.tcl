@@ -1,0 +1,21 @@
+# run as: magic -dnull -noconsole -rcfile <sky130A.magicrc> block/stream.tcl, from the project's root
+# the routed DEF over the cells' own GDS, written as build/block/zdg_core.gds
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out $root/build/block
+set design zdg_core
+set cells {zdg_inv_1 zdg_clkinv_1 zdg_dcdly_1 zdg_dfc2_1 zdg_tap_1 zdg_fill_1}
+
+# cells are written back exactly as drawn
+gds readonly true
+gds rescale false
+foreach cell $cells {
+    gds read $root/build/gds/$cell.gds
+}
+
+lef read $out/zipdelaygen.tlef
+def read $out/$design.def
+load $design
+select top cell
+gds write $out/$design.gds
+quit -noprompt

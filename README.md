@@ -4,9 +4,10 @@ A SKY130 standard-cell library for a 0.5 V supply, in rows of 2.38 um on the uni
 
 ## Set-up
 
-A machine needs the sky130A PDK under `$PDK_ROOT`, Magic, Netgen, ngspice, KLayout, OpenSTA, Yosys, tclsh and the sign-off command `signoff`, which the project needs and does not provide. Then:
+A machine needs the sky130A PDK under `$PDK_ROOT`, Magic, Netgen, ngspice, KLayout, OpenROAD, OpenSTA, Yosys, tclsh and the sign-off command `signoff`, which the project needs and does not provide. Then:
 
     make          # layout views, schematics, extraction, Liberty and Verilog, all under build/
+    make block    # the core block, placed and routed by OpenROAD, and its GDS, under build/block/
     make test     # unit tests, the enable-contact check, then `signoff run signoff/zipdelaygen.toml` on a fresh build
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failing item is on signoff/pending, which lists what is not built or not met yet.
@@ -22,6 +23,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 | gen/ | recipes, the Magic generator, the netlister, the leaf band check and the enable-contact check |
 | char/ | the characteriser and the Verilog writer |
 | benches/ | the project's benches |
+| block/ | the core block's netlist, the OpenROAD flow, the GDS writer and the technology LEF writer |
 | cells/, lef/, lib/, verilog/ | committed views |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests, cases/, fixtures/ and faults/ |
