@@ -1,5 +1,4 @@
 # run as: magic -dnull -noconsole -rcfile <sky130A.magicrc> block/stream.tcl, from the project's root
-# the routed DEF over the cells' own GDS, written as build/block/zdg_core.gds
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out $root/build/block

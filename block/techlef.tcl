@@ -1,5 +1,4 @@
-# tclsh block/techlef.tcl KIT.tlef SITE.lef OUT.tlef
-# the kit's technology LEF with the unitzdg site added before END LIBRARY
+# run as: tclsh block/techlef.tcl KIT.tlef SITE.lef OUT.tlef
 
 proc read_text {path} {
     set channel [open $path r]

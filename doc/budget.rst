@@ -43,17 +43,17 @@ The times below were taken on 2026-12-20 from a fresh clone of commit b6dae4b, e
      - 1
      - 4.7 s
      - 4 min
-   * - sign-off run, its four faults included
+   * - sign-off run, with the routed check and five faults
      - ``signoff run signoff/zipdelaygen.toml``
      - 2
-     - 61.5 s
+     - 89.0 s
      - 27 min, and 8 min for faults
    * - total
      -
      -
-     - 1766.5 s
+     - 1798.7 s
      - 55 min with margin
 
 Characterisation is the longest step, and zdg_dfc2_1 takes most of it. Its tables, leakage and input runs take 30 s for each corner, and its six search decks 890 to 900 s of one core for each corner (100 to 200 s each). Every constraint search runs 11 to 13 transients (the settled CLK to Q, both ends of the bracket and 8 to 10 halvings), each with a time step of a tenth of its last bracket, and each search deck first runs its clocked context once or twice. zdg_clkinv_1 and zdg_dcdly_1 take 59 to 78 s for each corner and zdg_inv_1 about 10 s. Characterisation is now 1.5 times the plan's 12 minutes.
 
-The unit tests now take ten times the plan's minute. Most of it is tests/test_char_seq_pushout.tcl, about 9 minutes on two cores, which reruns the four constraint searches of the ss middle point at a tenth of their time step, besides the same searches at their own step, the stand-ins at two time scales and the plain second simulation at both corners. The four faults rebuild only the cell that their patch touches (``make views`` for tap_open_tie, ``make cell CELLS=zdg_clkinv_1`` for the two clocked-inverter faults and ``make cell CELLS=zdg_dfc2_1`` for the flop's). The core block was timed later, on 2026-12-20 with ``make block`` from an empty build/block/ on a machine otherwise idle: 4.7 s, of which OpenROAD's placement and routing took 3.8 to 3.9 s and Magic's GDS 0.6 to 0.9 s in two more runs of each. Its fault, block_tap_pitch, rebuilds only the block (``make block``). The whole run ends 30 minutes inside the 60 that the specification allows.
+The unit tests now take ten times the plan's minute. Most of it is tests/test_char_seq_pushout.tcl, about 9 minutes on two cores, which reruns the four constraint searches of the ss middle point at a tenth of their time step, besides the same searches at their own step, the stand-ins at two time scales and the plain second simulation at both corners. The four cell faults rebuild only the cell that their patch touches (``make views`` for tap_open_tie, ``make cell CELLS=zdg_clkinv_1`` for the two clocked-inverter faults and ``make cell CELLS=zdg_dfc2_1`` for the flop's). The core block and the sign-off run were timed later on the same day, with commit 727750e, which added the block. ``make block`` took 4.7 s from an empty build/block/ on a machine otherwise idle, of which OpenROAD's placement and routing took 3.8 to 3.9 s and Magic's GDS 0.6 to 0.9 s in two more runs of each. The sign-off run took 89.0 s under ``taskset -c 2,3`` while the whole ``.ci/run`` ran on two other cores, against 61.5 s at b6dae4b before the routed check (10 s alone) and the fifth fault, block_tap_pitch, which rebuilds only the block (``make block``). The whole ``.ci/run`` of 727750e took 30 min 19 s in a fresh clone under ``taskset -c 0,1`` with HOME empty, 824 unit checks included, so it ends 29 minutes inside the 60 that the specification allows.

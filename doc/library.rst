@@ -484,4 +484,4 @@ The results below are from ``make block`` on 2026-12-20 with the cells of commit
    * - run time, one core
      - 3.8 to 3.9 s for placement and routing, 0.6 to 0.9 s for the GDS
 
-The cell area is 172 sites of 0.46 by 2.38 um, and the 191 fill cells take exactly the other 191 sites of the 363 in the core. The wire length is OpenROAD's. The centre lines of the routed segments in the DEF, summed separately, give 221.0 um. The sign-off's routed check found every cell as now drawn, 144 devices matched in LVS and no violation in Magic or KLayout DRC. It does not check the block's timing, antennas or density, and no simulation of the routed block has been run.
+The cell area is 172 sites of 0.46 by 2.38 um, and the 191 fill cells take exactly the other 191 sites of the 363 in the core. The wire length is OpenROAD's. The centre lines of the routed segments in the DEF, summed separately, give 221.0 um. The sign-off's routed check found every cell as now drawn, 144 devices matched in LVS and no violation in Magic or KLayout DRC. It does not check the block's timing, antennas or density, and CI runs no simulation of the routed block.
