@@ -428,7 +428,7 @@ Using the library
 
 Rows use the unitzdg site (0.46 by 2.38 um, lef/unitzdg.lef) and may be flipped, so that neighbouring rows share rails. A router needs a technology LEF that holds the site. ``make block`` writes one in build/block/zipdelaygen.tlef, which is the kit's sky130_fd_sc_hd__nom.tlef with the unitzdg site added by block/techlef.tcl. The row height is seven met1 pitches, so the kit's track grid fits the rows when the core origin lies on a multiple of 0.46 um in x and 0.34 um in y. Signal pins are on li1 and are reached through an mcon on the li1 tracks (x pitch 0.46 um, offset 0.23 um), so the router's lowest signal layer is met1.
 
-Every cell has VPWR and VGND rails in met1 across its whole width. The logic cells and zdg_fill_1 also have VPB on nwell and VNB on pwell, which must be connected globally to VPWR and VGND, because only zdg_tap_1 ties the wells to the rails. Place a zdg_tap_1 so that no cell lies more than 15 um from one. Taps every 60 sites (27.6 um) in every row, the first and last included, keep every point within 13.8 um of a tap and leave gaps of 59 sites, which hold the widest cell, zdg_dfc2_1 (55 sites). OpenROAD's tapcell halves its distance in the first and last rows, and the 13.8 um it then needs there leaves gaps of 29 sites, so block/flow.tcl places the taps itself. Fill every gap with zdg_fill_1, because two nwell bands closer than 1.27 um break nwell.2a.
+Every cell has VPWR and VGND rails in met1 across its whole width. The logic cells and zdg_fill_1 also have VPB on nwell and VNB on pwell, which must be connected globally to VPWR and VGND, because only zdg_tap_1 ties the wells to the rails. Place a zdg_tap_1 so that no cell lies more than 15 um from one. Taps every 60 sites (27.6 um) in every row, the first and last included, keep every point within 13.8 um of a tap and leave gaps of 59 sites, which hold the widest cell, zdg_dfc2_1 (55 sites). OpenROAD's tapcell halves its distance in the first and last rows, which leaves gaps there too narrow for zdg_dfc2_1, so block/flow.tcl places the taps itself. Fill every gap with zdg_fill_1, because two nwell bands closer than 1.27 um break nwell.2a.
 
 zdg_dfc2_1 has met2 inside, kept 0.325 um from both rail centres, so power straps must not run on met2 over it, while via stacks to higher straps on the rails clear it (design review R32). The core block puts its met4 straps over the tap columns, where no cell has any wire.
 
