@@ -40,11 +40,11 @@ build/block/zipdelaygen.tlef: block/techlef.tcl build/views.stamp
 	tclsh block/techlef.tcl $(KITLEF) build/lef/unitzdg.lef $@
 
 build/block/zdg_core.odb: build/block/zipdelaygen.tlef block/flow.tcl block/taps.tcl block/core.v
-	openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 \
+	CELLS="$(CELLS)" openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 \
 		|| { tail -20 build/block/flow.log; exit 1; }
 
 build/block/zdg_core.gds: build/block/zdg_core.odb block/stream.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) block/stream.tcl > build/block/stream.log 2>&1 \
+	CELLS="$(CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) block/stream.tcl > build/block/stream.log 2>&1 \
 		|| { tail -20 build/block/stream.log; exit 1; }
 	@test -s $@ || { echo "block/stream.tcl wrote no $@"; exit 1; }
 

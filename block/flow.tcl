@@ -1,11 +1,11 @@
-# run as: openroad -exit -no_init block/flow.tcl, from the project's root after make views and the technology LEF
+# run as: CELLS="zdg_inv_1 ..." openroad -exit -no_init block/flow.tcl, from the project's root after make views and the technology LEF
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out $root/build/block
 source $root/block/taps.tcl
 
 set design zdg_core
-set cells {zdg_inv_1 zdg_clkinv_1 zdg_dcdly_1 zdg_dfc2_1 zdg_tap_1 zdg_fill_1}
+set cells $::env(CELLS)
 set tap zdg_tap_1
 set fill zdg_fill_1
 set rows 3
@@ -27,7 +27,8 @@ link_design $design
 set db [ord::get_db]
 set block [ord::get_db_block]
 set dbu [$block getDefUnits]
-set site [[$db findMaster $tap] getSite]
+set tap_master [$db findMaster $tap]
+set site [$tap_master getSite]
 set site_width [expr {[$site getWidth] / double($dbu)}]
 set row_height [expr {[$site getHeight] / double($dbu)}]
 
@@ -35,7 +36,9 @@ set row_height [expr {[$site getHeight] / double($dbu)}]
 set widths {}
 foreach inst [$block getInsts] {
     set master [$inst getMaster]
-    lappend widths [$master getName] [expr {[$master getWidth] / [$site getWidth]}]
+    set width [$master getWidth]
+    set step [$site getWidth]
+    lappend widths [$master getName] [expr {$width % $step ? double($width) / $step : $width / $step}]
 }
 taps::fits $widths $pitch
 
@@ -58,7 +61,6 @@ make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
 make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
 
 # taps at a fixed pitch in every row; tapcell halves its distance in the first and last rows
-set master [$db findMaster $tap]
 set row_index 0
 foreach row [$block getRows] {
     if {[$row getSiteCount] != $sites} {
@@ -66,7 +68,7 @@ foreach row [$block getRows] {
     }
     lassign [$row getOrigin] x y
     foreach index [taps::sites $sites $pitch] {
-        set inst [odb::dbInst_create $block $master tap_${row_index}_$index]
+        set inst [odb::dbInst_create $block $tap_master tap_${row_index}_$index]
         $inst setOrient [$row getOrient]
         $inst setLocation [expr {$x + $index * [$site getWidth]}] $y
         $inst setPlacementStatus FIRM

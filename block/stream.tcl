@@ -1,9 +1,9 @@
-# run as: magic -dnull -noconsole -rcfile <sky130A.magicrc> block/stream.tcl, from the project's root
+# run as: CELLS="zdg_inv_1 ..." magic -dnull -noconsole -rcfile <sky130A.magicrc> block/stream.tcl, from the project's root
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out $root/build/block
 set design zdg_core
-set cells {zdg_inv_1 zdg_clkinv_1 zdg_dcdly_1 zdg_dfc2_1 zdg_tap_1 zdg_fill_1}
+set cells $::env(CELLS)
 
 # cells are written back exactly as drawn
 gds readonly true

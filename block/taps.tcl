@@ -20,7 +20,6 @@ proc taps::sites {count pitch} {
     return $sites
 }
 
-# widths in sites, by cell
 proc taps::fits {widths pitch} {
     taps::whole pitch $pitch
     if {[llength $widths] == 0 || [llength $widths] % 2} {
