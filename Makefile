@@ -78,6 +78,7 @@ enables: views
 unit: extract
 	tclsh tests/run.tcl
 	tclsh gen/bands.tcl leaf/*.mag
+	tclsh gen/widths.tcl leaf/*.spice
 
 signoff: all netlists block
 	signoff run $(CONFIG)

@@ -19,15 +19,13 @@ proc bench::environment {variable} {
     return $::env($variable)
 }
 
-# one deck, alone in its folder; returns the path of its log
 proc bench::simulate {deck} {
     ngspice::run [list $deck] 1
     return [file rootname $deck].log
 }
 
-# nets that the devices of a subcircuit name, in lower case; parameters,
-# values and model names come along, which only matters to a name that
-# no device uses
+# model names and values come along, which only matters for a name that no
+# device uses
 proc bench::subckt_nets {path cell} {
     set nets [dict create]
     foreach words [ngspice::subckt_body $path $cell] {
@@ -41,8 +39,7 @@ proc bench::subckt_nets {path cell} {
     return [dict keys $nets]
 }
 
-# nets that a device of a subcircuit drives: the drain and source of a MOS
-# (M lines, and X lines of a *fet* model) and the output of a B or E source
+# mos drain and source, B and E source outputs
 proc bench::driven_nets {path cell} {
     set driven [dict create]
     foreach words [ngspice::subckt_body $path $cell] {
@@ -61,9 +58,7 @@ proc bench::driven_nets {path cell} {
     return [dict keys $driven]
 }
 
-# ngspice wrdata output written with wr_singlescale and wr_vecnames: the
-# names on the first line must be time and then names, and every line after
-# it one number for each
+# wrdata with wr_singlescale and wr_vecnames set
 proc bench::read_waves {path names} {
     if {![file isfile $path]} {
         error "no data file $path"
@@ -116,9 +111,8 @@ proc bench::column {waves name} {
     return [dict get $waves $key]
 }
 
-# times at which a vector passes level, as {time rise|fall}; a point exactly
-# on the level carries no side, so a run of them is crossed at its middle and
-# a touch that returns is no crossing
+# a run of points exactly on the level is crossed at its middle, and a touch
+# that turns back is no crossing
 proc bench::crossings {waves name level} {
     set result {}
     set side 0
@@ -147,8 +141,6 @@ proc bench::crossings {waves name level} {
     return $result
 }
 
-# time of the one crossing of level between from and to, which must be in
-# the direction edge; none, more than one or one the other way fails
 proc bench::edge {waves name level edge from to} {
     if {$edge ni {rise fall}} {
         error "edge is rise or fall, not '$edge'"
@@ -174,7 +166,6 @@ proc bench::edge {waves name level edge from to} {
     return $at
 }
 
-# value of a vector at a time inside the run, linear between points
 proc bench::value_at {waves name time} {
     set times [bench::column $waves time]
     set values [bench::column $waves $name]
@@ -195,8 +186,6 @@ proc bench::value_at {waves name time} {
     }
 }
 
-# value at time, which must differ from the value at time - span by no more
-# than the fraction tolerance of itself
 proc bench::settled {waves name time span tolerance} {
     set value [bench::value_at $waves $name $time]
     set before [bench::value_at $waves $name [expr {$time - $span}]]

@@ -6,13 +6,12 @@ source [file join $root benches bench.tcl]
 set bench::name flop
 
 namespace eval flop {
-    # tries of the probe, a decade apart
+    # probe slots in s, one try each
     variable probe_slots {1e-7 1e-6 1e-5 1e-4 1e-3 1e-2}
     variable master x
 }
 
-# source edges of the delay run, in slots: D changes one slot after CLK
-# falls and one slot before it rises, so D has twice the clock period
+# D changes one slot after CLK falls and one slot before it rises
 proc flop::sequence {slot} {
     set clk {}
     foreach {at level} {1 1 2 0 4 1 5 0 7 1} {
@@ -22,7 +21,6 @@ proc flop::sequence {slot} {
     return [dict create clk $clk d $d end [expr {8 * $slot}]]
 }
 
-# name, input and its edge, output and its edge, and the slot of the edge
 proc flop::events {} {
     variable master
     return [list \
@@ -37,7 +35,7 @@ proc flop::vector {net} {
     return [expr {$net eq $master ? "v(xdut.$net)" : "v($net)"}]
 }
 
-# a vector's level at 80 % of the way to its new value
+# 80 % of the way to the new level
 proc flop::level {edge vdd} {
     return [expr {($edge eq "rise" ? 0.8 : 0.2) * $vdd}]
 }
@@ -56,8 +54,6 @@ proc flop::alter {source edges ramp vdd} {
     return "alter @$source\[pwl\] = \[ [flop::pwl $edges $ramp $vdd] \]"
 }
 
-# control lines of one transient: both sources set to a sequence, a run of
-# the steps given, and its vectors written to data
 proc flop::transient {sequence ramp vdd step data vectors} {
     set step [format %.6g $step]
     return [list [flop::alter vd [dict get $sequence d] $ramp $vdd] \
@@ -73,7 +69,6 @@ proc flop::write_deck {path lines} {
     return $path
 }
 
-# instance line with the nodes of ports, by port name
 proc flop::instance {name cell ports nodes} {
     set line [list $name]
     foreach port $ports {
@@ -89,10 +84,8 @@ proc flop::instance {name cell ports nodes} {
     return [join [concat $line $cell]]
 }
 
-# Drivers and load run from vdrv, the flop alone from vflop and vfgnd.
-# Trapezoidal integration leaves a ringing current of about 0.2 nA on quiet
-# nodes, hundreds of times the leakage, so every run uses gear, and abstol
-# comes down from 1 pA to below the 0.3 fA that the flop draws at ss.
+# use gear and an abstol below the 0.3 fA that the flop draws at ss, because
+# trapezoidal integration leaves about 0.2 nA of ringing on quiet nodes
 proc flop::circuit {title header netlist cell inverter flop_ports inverter_ports} {
     set supplies {vpwr drv vpb drv vgnd 0 vnb 0}
     set lines [list "* $title" ".include $header" ".include $netlist" ".option method=gear abstol=1e-18" ""]
@@ -105,9 +98,7 @@ proc flop::circuit {title header netlist cell inverter flop_ports inverter_ports
     return $lines
 }
 
-# the edges of one run of the sequence: latency from the source edge to the
-# output at 80 %, and the delay from the input pin at 80 %; an output that
-# takes more than half a slot fails
+# latency runs from the source edge, delay from the input pin at 80 %
 proc flop::measure {waves slot vdd} {
     set result [dict create]
     foreach event [flop::events] {
@@ -126,7 +117,6 @@ proc flop::measure {waves slot vdd} {
     return $result
 }
 
-# largest latency of the first try of the probe in which every edge fits
 proc flop::probe_latency {folder slots vdd} {
     variable master
     set problems {}
@@ -144,9 +134,7 @@ proc flop::probe_latency {folder slots vdd} {
     error "no try of the probe holds every edge:\n[join $problems \n]"
 }
 
-# static states in the order that they are reached; D is clocked in before
-# each, so that Q = D, and each is sampled a fiftieth of its hold before the
-# next edge
+# states in the order reached, with Q = D in each
 proc flop::static_plan {slot hold} {
     set t1 $slot
     set t2 [expr {$t1 + $hold}]
@@ -162,9 +150,9 @@ proc flop::static_plan {slot hold} {
         }]]
 }
 
-# power of each static state in pW, from the current that the flop returns
-# through vfgnd; it must have settled to 1 % over the last half of its hold,
-# with Q and X as D sets them
+# read the current in vfgnd, because vflop also feeds the nwell through the
+# 50 ohm body resistors of the models and carries about 1e-15 A of solver
+# rounding at ss, several times what the flop draws
 proc flop::static_power {waves plan hold vdd} {
     variable master
     set node [flop::vector $master]
@@ -184,7 +172,7 @@ proc flop::static_power {waves plan hold vdd} {
     return $power
 }
 
-# the procedures alone when sourced by a test
+# procedures only when sourced by a test
 if {[file normalize [info script]] ne [file normalize $argv0]} {
     return
 }
@@ -215,8 +203,6 @@ if {$flop::master ni $nets || $flop::master in [string tolower $flop_ports]} {
 }
 
 # probe
-# Each try runs the delay sequence on slots a decade longer, and the first
-# in which every edge fits sizes the slot of the measurement.
 set folder [file join $directory probe]
 file mkdir $folder
 file delete -force {*}[glob -nocomplain -directory $folder *.dat]
@@ -241,18 +227,12 @@ if {[catch {
 }
 
 # measurement
-# The slot is four times the slowest latency of the probe, from a source
-# edge to the output at 80 %. A static state is held 500000 slots, because
-# inner nodes settle on leakage currents: the current of the extracted flop
-# was still 1 % off its final value 2 ms after an edge at tt (400 slots),
-# and 5 % off 30 s after one at ss.
-#
-# The static current is read where the flop returns it, in vfgnd. The
-# source at VDD also feeds the nwell through the 50 ohm body resistors of
-# the models, and at ss reads about 1e-15 A of solver rounding there, several
-# times what the flop draws.
 set slot [expr {4.0 * $latency}]
 set ramp [expr {$slot / 100.0}]
+
+# hold a static state 500000 slots, because inner nodes settle on leakage
+# currents. The extracted flop was still 1 % off its final current 2 ms after
+# an edge at tt (400 slots), and 5 % off 30 s after one at ss.
 set hold [expr {500000.0 * $slot}]
 set folder [file join $directory measure]
 file mkdir $folder

@@ -35,9 +35,8 @@ foreach port [string tolower $ports] {
 }
 
 # well ties
-# A tap extracts to wiring alone, so an open tie changes no current. Both ties
-# are measured on the layout and printed for their own rows, and the leakage
-# is still simulated.
+# a tap extracts to wiring alone, so an open tie changes no current and the
+# ties are measured on the layout instead
 if {[string match *_tap_* $cell]} {
     if {[catch {
         set faults [tie::report [file join [pwd] build mag $cell.mag] \

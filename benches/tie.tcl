@@ -2,6 +2,7 @@
 # usage: SIGNOFF_RES=typ SIGNOFF_CAP=typ tclsh benches/tie.tcl ?LAYOUT.mag?
 
 source [file join [file dirname [file normalize [info script]]] .. gen mag.tcl]
+source [file join [file dirname [file normalize [info script]]] .. gen trace.tcl]
 
 namespace eval tie {
     variable limit_ohm 1000.0
@@ -9,7 +10,7 @@ namespace eval tie {
     # sentinel for an open tie
     variable open_ohm 1e18
 
-    # extract variant of each res and cap pair; () is the typical one
+    # extract variants, where () is the typical one
     variable variants {
         {typ typ} {}
         {high high} hrhc
@@ -48,7 +49,7 @@ proc tie::variant {res cap} {
     return [dict get $variants $pair]
 }
 
-# sheet and contact resistances of the corner's extract variant, in ohms
+# sheet and contact resistances in ohms
 proc tie::resistances {path res cap} {
     set variant [variant $res $cap]
     if {[catch {open $path r} channel]} {
@@ -106,7 +107,7 @@ proc tie::resistances {path res cap} {
     return $found
 }
 
-# the flat layout with its cell box, which the rails are measured against
+# the rails are measured against the cell box
 proc tie::read_layout {path} {
     set layout [mag::read $path]
     if {![dict exists $layout properties FIXED_BBOX]} {
@@ -130,31 +131,13 @@ proc tie::rects {layout types} {
     return $result
 }
 
-# overlap, or a shared edge of some length; corners alone do not connect
-proc tie::touch {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    set dx [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
-    set dy [expr {min($ay2, $by2) - max($ay1, $by1)}]
-    return [expr {($dx > 0 && $dy >= 0) || ($dx >= 0 && $dy > 0)}]
-}
-
 proc tie::overlap {a b} {
     lassign $a ax1 ay1 ax2 ay2
     lassign $b bx1 by1 bx2 by2
     return [expr {min($ax2, $bx2) > max($ax1, $bx1) && min($ay2, $by2) > max($ay1, $by1)}]
 }
 
-proc tie::touches_any {rect others} {
-    foreach other $others {
-        if {[touch $rect $other]} {
-            return 1
-        }
-    }
-    return 0
-}
-
-# width covered by rects that span the whole band y1 to y2
+# width of the rects that span the whole band
 proc tie::covered {rects y1 y2} {
     set spans {}
     foreach rect $rects {
@@ -186,7 +169,7 @@ proc tie::edges {rects} {
     return [lsort -integer -unique $ys]
 }
 
-# y extent of the metal1 that crosses the whole cell at the edge
+# metal1 band that crosses the whole cell at the edge
 proc tie::rail {layout side} {
     lassign [dict get $layout bbox] bx1 by1 bx2 by2
     set edge [expr {$side eq "bottom" ? $by1 : $by2}]
@@ -238,7 +221,7 @@ proc tie::rail {layout side} {
     return [list $low $high]
 }
 
-# cuts that one contact rect holds
+# cuts in one contact rect
 proc tie::cut_count {type rect unit} {
     variable cuts
     lassign [dict get $cuts $type] size space
@@ -251,33 +234,7 @@ proc tie::cut_count {type rect unit} {
     return $count
 }
 
-# groups of rects joined by touch
-proc tie::components {rects} {
-    set groups {}
-    set left $rects
-    while {[llength $left] > 0} {
-        set group [list [lindex $left 0]]
-        set left [lrange $left 1 end]
-        set grown 1
-        while {$grown} {
-            set grown 0
-            set rest {}
-            foreach rect $left {
-                if {[touches_any $rect $group]} {
-                    lappend group $rect
-                    set grown 1
-                } else {
-                    lappend rest $rect
-                }
-            }
-            set left $rest
-        }
-        lappend groups $group
-    }
-    return $groups
-}
-
-# resistance of one tie from its tap diffusion to its metal1 rail
+# tap diffusion to metal1 rail
 proc tie::measure {layout resistances name} {
     variable ties
     variable open_ohm
@@ -330,13 +287,13 @@ proc tie::measure {layout resistances name} {
     # straps that reach an mcon on the rail
     set mcons {}
     foreach rect [rects $layout viali] {
-        if {[touches_any $rect $rail_metal]} {
+        if {[trace::touches_any $rect $rail_metal]} {
             lappend mcons $rect
         }
     }
     set strap {}
     set reached {}
-    foreach group [components [concat $contacts [rects $layout locali]]] {
+    foreach group [trace::components [concat $contacts [rects $layout locali]]] {
         set joined 0
         foreach rect $group {
             if {$rect in $contacts} {
@@ -347,7 +304,7 @@ proc tie::measure {layout resistances name} {
             continue
         }
         foreach mcon $mcons {
-            if {[touches_any $mcon $group] && $mcon ni $reached} {
+            if {[trace::touches_any $mcon $group] && $mcon ni $reached} {
                 lappend reached $mcon
                 lappend strap {*}$group
             }
@@ -371,9 +328,9 @@ proc tie::measure {layout resistances name} {
     }
     set contact_centre [expr {$weighted / $count}]
 
-    # li term, from the contact centre to the rail centre at the strap's
-    # narrowest width; a strap that leaves the straight line between the two
-    # is measured only where it crosses it
+    # li term, at the strap's narrowest width between the contact and rail
+    # centres. A strap that strays off that line is counted only where it
+    # crosses it.
     set path [concat $strap $reached]
     set y1 [expr {min($contact_centre, $rail_centre)}]
     set y2 [expr {max($contact_centre, $rail_centre)}]
@@ -417,8 +374,7 @@ proc tie::check {label ohm} {
     return $ohm
 }
 
-# print both ties and return the faults, empty when both hold; a layout
-# that can't be read or measured raises an error instead
+# a layout that cannot be read or measured raises an error, not a fault
 proc tie::report {path res cap {channel stdout}} {
     variable ties
     set resistances [resistances [technology] $res $cap]

@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/vm.tcl CELL INPUT OUTPUT ?PORT=1|0 ...?
-# OUTPUT is a port, or xdut.NET for a net inside the cell
+# usage: tclsh benches/vm.tcl CELL INPUT OUTPUT|xdut.NET ?PORT=1|0 ...?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches bench.tcl]
@@ -14,8 +13,8 @@ if {[string equal -nocase $input $output]} {
     bench::fail "input and output are both $input"
 }
 
-# An inner net is named only as xdut.NET, as it is probed, so that a
-# misspelt port is never read as one.
+# an inner net must be given as xdut.NET, so a misspelt port is never taken
+# for one
 set inner ""
 if {[regexp -nocase {^xdut\.(.*)$} $output -> inner]} {
     if {![regexp {^[^.\s]+$} $inner]} {
@@ -56,7 +55,6 @@ if {![threshold::finite $vdd] || $vdd <= 0} {
 }
 
 # instance nodes
-# Port names are compared in lower case, as ngspice reads them.
 set input [string tolower $input]
 set output [string tolower $output]
 set named [concat [list $input] [dict keys $held]]

@@ -9,9 +9,9 @@ set cells::supplies {
     VNB {pg_type pwell level 0}
 }
 
-# an arc's type is combinational unless stated; an output's three_state is
-# the condition under which it floats; ff names the state and its inverse,
-# then the clock and data pins of a positive-edge flop
+# an arc is combinational unless it has a type. three_state is the condition
+# under which an output floats, and ff names the state, its inverse, and the
+# clock and data pins of a positive-edge flop.
 set cells::all {
     zdg_inv_1 {
         ports {A VGND VNB VPB VPWR Y}
@@ -162,7 +162,7 @@ proc cells::check {name cell} {
     }
 }
 
-# state and inverse of a flop; its clock and data are each one input
+# ff state and inverse
 proc cells::ff_variables {name cell} {
     set ff [dict get $cell ff]
     if {[llength $ff] != 6} {
@@ -195,7 +195,7 @@ proc cells::ff_variables {name cell} {
     return $variables
 }
 
-# a rising_edge arc runs from the flop's clock to an output that shows its state
+# rising_edge arc checks
 proc cells::edge_arc {name cell arc} {
     if {![dict exists $cell ff]} {
         error "$name: rising_edge arc in a cell with no ff"
@@ -220,8 +220,8 @@ proc cells::arc_type {arc} {
     return combinational
 }
 
-# words of a Liberty expression: pins, 0, 1, ! & * | + ^ and parentheses;
-# a space between two pins (Liberty's other AND) is refused
+# words of a Liberty expression. A space between two pins, Liberty's other
+# AND, is refused.
 proc cells::tokens {expression} {
     set tokens {}
     set rest $expression
@@ -251,7 +251,7 @@ proc cells::pins_in {expression} {
     return $pins
 }
 
-# 0 or 1 for levels, a dict of every pin that the expression names
+# value under levels by pin
 proc cells::evaluate {expression levels} {
     set script {}
     foreach token [cells::tokens $expression] {
@@ -271,7 +271,7 @@ proc cells::evaluate {expression levels} {
     return [expr {$value != 0}]
 }
 
-# every combination of levels of the pins, the first pin the most significant
+# level combinations, first pin most significant
 proc cells::combinations {pins} {
     set list {}
     set count [llength $pins]
@@ -285,10 +285,7 @@ proc cells::combinations {pins} {
     return $list
 }
 
-# Side states of an arc: the levels of the other inputs under which the arc
-# happens, and for each output edge the levels that the moving input goes
-# from and to. The function and three_state decide, and a sense that they
-# contradict stops the reading.
+# side states of an arc
 proc cells::states {name cell arc} {
     set from [dict get $arc from]
     set to [dict get $arc to]
@@ -341,7 +338,7 @@ proc cells::states {name cell arc} {
     return $states
 }
 
-# Liberty's when for levels, as !A&CLK
+# when of levels, as !A&CLK
 proc cells::when {levels} {
     set terms {}
     dict for {pin level} $levels {
@@ -350,8 +347,7 @@ proc cells::when {levels} {
     return [join $terms &]
 }
 
-# bus name and its bits in port order, for ports such as E[0]; the bits of
-# a bus must follow each other
+# bus bits in port order
 proc cells::buses {ports} {
     set buses [dict create]
     foreach port $ports {
@@ -373,7 +369,6 @@ proc cells::buses {ports} {
     return $buses
 }
 
-# width and height from the SIZE line of a LEF macro
 proc cells::lef_size {path} {
     set channel [open $path r]
     set text [read $channel]

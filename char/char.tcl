@@ -9,9 +9,9 @@ namespace eval char {}
 
 set char::row_height 2.38
 
-# slews in ns (20 to 80 %), loads in fF; settle is the time in ns per fF of
-# load, by output edge, after which the output must have reached its rail;
-# pull in ohms takes a disabled output towards the other rail
+# slews in ns (20 to 80 %) and loads in fF. settle is the time in ns per fF
+# of load in which an output edge must reach its rail, and pull the ohms that
+# draw a disabled output to the other rail.
 set char::grids {
     tt_027C_0v50 {
         slews {2 6 18 55 160 500 1500}
@@ -30,7 +30,7 @@ set char::grids {
 # time steps per window
 set char::steps 2000
 
-# an element that stands for no connection: a switch that is off, a pull resistor not in use
+# open switch or idle pull
 set char::open 1e20
 
 proc char::usage {} {
@@ -50,7 +50,7 @@ proc char::value {value} {
     return [format %.6g $value]
 }
 
-# a port as a node of the deck; E[0] becomes e_0
+# E[0] as e_0
 proc char::node {port} {
     return [string trim [regsub -all {[^a-z0-9_]+} [string tolower $port] _] _]
 }
@@ -59,10 +59,7 @@ proc char::middle {grid} {
     return [list [expr {[llength [dict get $grid slews]] / 2}] [expr {[llength [dict get $grid loads]] / 2}]]
 }
 
-# Transient runs of one cell at one corner, each moving at most one input
-# with the others held. Beside the table points of every arc and side state,
-# input runs give the capacitance of a pin that no arc moves, and off runs
-# that of a three-state output with its driver off.
+# transient runs of a cell
 proc char::plan {name cell corner} {
     set grid [char::grid $corner]
     set inputs [dict get $cell inputs]
@@ -76,6 +73,7 @@ proc char::plan {name cell corner} {
     set settle [dict get $grid settle]
     set longest [expr {max([dict get $settle rise], [dict get $settle fall]) * 1e-9}]
 
+    # table points
     set runs {}
     set moved {}
     foreach arc [dict get $cell arcs] k [lsearch -all [dict get $cell arcs] *] {
@@ -103,6 +101,7 @@ proc char::plan {name cell corner} {
         }
     }
 
+    # capacitance of unmoved pins
     set slew [lindex $slews [lindex $middle 0]]
     set load [lindex $loads [lindex $middle 1]]
     set ramp [expr {$slew / 0.6 * 1e-9}]
@@ -122,6 +121,7 @@ proc char::plan {name cell corner} {
         }
     }
 
+    # three-state output switched off
     set output [lindex $outputs 0]
     if {[dict exists $cell outputs $output three_state]} {
         set floating {}
@@ -141,6 +141,7 @@ proc char::plan {name cell corner} {
         }
     }
 
+    # measurement names
     set names {}
     foreach run $runs {
         set tag [dict get $run tag]
@@ -169,9 +170,7 @@ proc char::plan {name cell corner} {
     return [dict create output $output runs $runs names $names leakage $leakage]
 }
 
-# Every supply port has a source of its own, so that the power of each is
-# known. Returns the nodes of the subcircuit in order, the source lines and
-# the currents of the sources at vdd (powered) and at 0 V (returned).
+# a source per supply port
 proc char::supply_sources {name cell netlist vdd} {
     set nodes {}
     set sources {}
@@ -198,7 +197,23 @@ proc char::supply_sources {name cell netlist vdd} {
     return [dict create nodes $nodes sources $sources powered $powered returned $returned]
 }
 
-# deck of one cell at one corner: every run in a control loop, then every leakage state
+proc char::head {title header netlist name wiring} {
+    return [list $title [string trimright $header] ".include [file normalize $netlist]" \
+        {*}[dict get $wiring sources] "xdut [dict get $wiring nodes] $name"]
+}
+
+proc char::write {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc char::measurements {job} {
+    return [ngspice::measurements [file rootname [dict get $job deck]].log [dict get $job names]]
+}
+
+# deck of a cell
 proc char::deck {name cell corner header netlist folder} {
     set grid [char::grid $corner]
     set vdd [dict get $corner vdd]
@@ -212,19 +227,15 @@ proc char::deck {name cell corner header netlist folder} {
     dict with wiring {}
     set supply_current [join $powered " + "]
 
-    set lines [list "$name at [dict get $corner name], written by char/char.tcl"]
-    lappend lines [string trimright $header]
-    lappend lines ".include [file normalize $netlist]"
-    lappend lines {*}$sources
-    lappend lines "xdut $nodes $name"
+    set lines [char::head "$name at [dict get $corner name], written by char/char.tcl" $header $netlist $name $wiring]
     foreach pin $inputs {
         lappend lines "v[char::node $pin] [char::node $pin] 0 dc 0 pwl(0 0 1e-9 0)"
     }
     lappend lines "cl $out 0 1e-15"
 
-    # A three-state output is held at a level through a switch (enable runs,
-    # off runs) or pulled through a resistor (disable runs). Both stay in the
-    # deck, open, for the other runs.
+    # a three-state output is held through a switch for enable and off runs,
+    # and pulled through a resistor for disable runs. Both stay in the deck,
+    # open, for the other runs.
     if {$three_state} {
         lappend lines "vpre pre 0 dc 0 pwl(0 0 1e-9 0)"
         lappend lines "vhold hold 0 dc 0 pwl(0 0 1e-9 0)"
@@ -235,6 +246,7 @@ proc char::deck {name cell corner header netlist folder} {
     }
     lappend lines ".control"
 
+    # transient runs
     set half [expr {0.5 * $vdd}]
     foreach run [dict get $plan runs] {
         dict with run {}
@@ -283,6 +295,7 @@ proc char::deck {name cell corner header netlist folder} {
         }
         lappend lines "tran [char::value $step] $end 0 [char::value $step]"
 
+        # measurements
         if {$kind ne "off"} {
             set in [char::node $pin]
             set inedge [expr {$after ? "rise" : "fall"}]
@@ -300,7 +313,7 @@ proc char::deck {name cell corner header netlist folder} {
                 }
             }
             three_state_disable {
-                # disable delay: 50 % of the input to the output 10 % of vdd off the rail that it leaves
+                # disable delay ends 10 % of vdd off the rail that the output leaves
                 set away [expr {($edge eq "rise" ? 0.1 : 0.9) * $vdd}]
                 lappend lines "meas tran delay_$tag trig v($in) val=$half $inedge=1 targ v($out) val=$away $edge=1"
             }
@@ -313,7 +326,7 @@ proc char::deck {name cell corner header netlist folder} {
         }
     }
 
-    # Leakage is the power of every source, the inputs' gate leakage included,
+    # leakage is the power of every source, the inputs' gate leakage included,
     # written by KCL in the currents of the sources at 0 V. The sources at VDD
     # feed the wells through the models' 50 ohm body resistors and read about
     # 2^-55 A of solver rounding, more than the devices draw at ss.
@@ -338,16 +351,12 @@ proc char::deck {name cell corner header netlist folder} {
     lappend lines ".endc" ".end"
 
     set path [file join $folder $name.spice]
-    file mkdir $folder
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    char::write $path $lines
     return [dict merge $plan [dict create deck $path]]
 }
 
-# Of several side states of one edge, the one whose delay is greatest at the
-# middle point; every other state must be faster at every point, so that its
-# table serves as the arc without a when. candidates holds label and rows.
+# the side state slowest at the middle point must be slowest at every point,
+# because its table stands for the arc without a when
 proc char::slowest {title edge middle candidates} {
     lassign $middle i j
     set slowest [lindex $candidates 0]
@@ -373,16 +382,16 @@ proc char::slowest {title edge middle candidates} {
     return $slowest
 }
 
-# liberty figures of one cell at one corner from its deck's output
+# liberty figures of a cell
 proc char::figures {name cell corner job} {
-    set grid [char::grid $corner]
     set vdd [dict get $corner vdd]
     set deck [dict get $job deck]
-    set values [ngspice::measurements [file rootname $deck].log [dict get $job names]]
+    set values [char::measurements $job]
     set inputs [dict get $cell inputs]
     set output [dict get $job output]
     set title "$name at [dict get $corner name]"
 
+    # leakage by state
     set leakage [dict create]
     set states {}
     foreach levels [dict get $job leakage] n [lsearch -all [dict get $job leakage] *] {
@@ -395,7 +404,7 @@ proc char::figures {name cell corner job} {
         lappend states [cells::when $levels] $power
     }
 
-    # every figure of every run, by arc, state, edge, quantity and point
+    # figures of every run
     set rise_capacitance [dict create]
     set fall_capacitance [dict create]
     set off {rise {} fall {}}
@@ -438,6 +447,8 @@ proc char::figures {name cell corner job} {
         }
     }
 
+    # tables
+    set grid [char::grid $corner]
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
     set tables [dict create]
@@ -451,6 +462,7 @@ proc char::figures {name cell corner job} {
         }
     }
 
+    # timing arcs
     set arcs {}
     foreach arc [dict get $cell arcs] k [lsearch -all [dict get $cell arcs] *] {
         set type [cells::arc_type $arc]
@@ -488,6 +500,7 @@ proc char::figures {name cell corner job} {
         }
     }
 
+    # pin capacitance
     set pins {}
     foreach pin $inputs {
         if {![dict exists $rise_capacitance $pin] || ![dict exists $fall_capacitance $pin]} {
@@ -509,7 +522,7 @@ proc char::table_name {quantity edge} {
     return [format [dict get {delay cell_%s slew %s_transition energy %s_power} $quantity] $edge]
 }
 
-# a folder of CELL.spice, or a path with {cell} in it
+# folder or {cell} pattern
 proc char::netlist {where name} {
     if {[string first "{cell}" $where] >= 0} {
         return [string map [list "{cell}" $name] $where]
@@ -600,6 +613,7 @@ proc char::main {arguments} {
         }
     }
 
+    # cell decks
     set jobs [dict create]
     set decks {}
     foreach name $names {
@@ -623,7 +637,7 @@ proc char::main {arguments} {
     }
     set seconds [ngspice::run $decks [dict get $options --jobs]]
 
-    # flop searches take their brackets and time steps from the CLK to Q tables
+    # flop searches, bracketed from the CLK to Q tables
     set searches [dict create]
     set more {}
     foreach name $names {
@@ -634,7 +648,7 @@ proc char::main {arguments} {
         foreach corner $corners {
             set corner_name [dict get $corner name]
             set job [dict get $jobs $name $corner_name]
-            set values [ngspice::measurements [file rootname [dict get $job deck]].log [dict get $job names]]
+            set values [char::measurements $job]
             set grid [char::grid $corner]
             set list [sequential::searches $grid [sequential::references "$name at $corner_name" $values $grid]]
             puts [sequential::resolution_text "$name at $corner_name" $list]
@@ -653,6 +667,7 @@ proc char::main {arguments} {
         puts [format "%-60s %6.1f s" $deck [dict get $seconds $deck]]
     }
 
+    # one library per corner
     file mkdir $out
     foreach corner $corners {
         set corner_name [dict get $corner name]

@@ -11,7 +11,7 @@ proc liberty::quoted_list {values} {
     return "\"[join [lmap value $values {liberty::number $value}] {, }]\""
 }
 
-# one two-index table; a row or column short of the index stops the write
+# table of two indexes
 proc liberty::table {indent name template index1 index2 rows} {
     if {[llength $rows] != [llength $index1]} {
         error "table $name: [llength $rows] rows for [llength $index1] index_1 values"
@@ -31,7 +31,7 @@ proc liberty::table {indent name template index1 index2 rows} {
     return [join $lines \n]
 }
 
-# one table of one index
+# table of one index
 proc liberty::vector {indent name template index values} {
     if {[llength $values] != [llength $index]} {
         error "table $name: [llength $values] values for [llength $index] index_1 values"
@@ -44,8 +44,6 @@ proc liberty::vector {indent name template index values} {
     return [join $lines \n]
 }
 
-# templates that the input pins of the cells need: constraints by data and
-# clock slew, pulse widths and input energy by slew
 proc liberty::input_templates {cells} {
     set templates {}
     foreach cell $cells {
@@ -133,6 +131,7 @@ proc liberty::write {path source library corner grid cells} {
         lappend out "    \}"
     }
 
+    # input pin templates
     foreach template [liberty::input_templates $cells] {
         set counts [lassign $template kind]
         set variables [dict get {
@@ -151,6 +150,7 @@ proc liberty::write {path source library corner grid cells} {
         lappend out "    \}"
     }
 
+    # bus types
     set types {}
     foreach cell $cells {
         dict for {bus bits} [cells::buses [dict keys [dict get $cell inputs]]] {
@@ -169,6 +169,7 @@ proc liberty::write {path source library corner grid cells} {
         lappend out "    \}"
     }
 
+    # cells
     foreach cell $cells {
         lappend out ""
         lappend out [liberty::cell $cell $size [dict get $grid slews] [dict get $grid loads]]
@@ -180,7 +181,7 @@ proc liberty::write {path source library corner grid cells} {
     close $channel
 }
 
-# name, first and last bit of a bus type
+# bus type and bit range
 proc liberty::bus_type {bits} {
     return [list bus_[lindex $bits 0]_[lindex $bits end] [lindex $bits 0] [lindex $bits end]]
 }
@@ -228,7 +229,7 @@ proc liberty::cell {cell size slews loads} {
         lappend out "        \}"
     }
 
-    # bits of a bus go inside it, where its first bit stands
+    # bus bits inside their bus
     set inputs [dict get $cell inputs]
     set buses [cells::buses [dict keys $inputs]]
     set written {}
@@ -343,7 +344,7 @@ proc liberty::input_pin {indent pin info slews} {
         }
     }
 
-    # min_pulse_width: rise_constraint is the high pulse, fall_constraint the low one
+    # high pulse in rise_constraint, low in fall_constraint
     if {[dict exists $info widths]} {
         set widths [dict get $info widths]
         set template [liberty::template_name width [llength [dict get $widths index]]]
@@ -370,8 +371,7 @@ proc liberty::input_pin {indent pin info slews} {
     return [join $out \n]
 }
 
-# reader: a group is {group KIND ARGS CHILDREN}, a simple attribute
-# {simple NAME VALUE}, a complex one {complex NAME ARGS}
+# items read: {group KIND ARGS CHILDREN}, {simple NAME VALUE}, {complex NAME ARGS}
 proc liberty::read {path} {
     set channel [open $path r]
     set text [::read $channel]
@@ -448,7 +448,7 @@ proc liberty::unquote {token} {
     return $token
 }
 
-# child groups of a kind, optionally with a given first argument
+# child groups of a kind
 proc liberty::groups {items kind {argument *}} {
     set list {}
     foreach item $items {
@@ -468,8 +468,8 @@ proc liberty::attribute {items name} {
     error "no attribute $name"
 }
 
-# {index_1 values} of a table group of one index, with the count checked
-proc liberty::vector_values {group} {
+# table attributes as numbers
+proc liberty::table_parts {group names} {
     set parts [dict create]
     foreach item [lindex $group 3] {
         if {[lindex $item 0] eq "complex"} {
@@ -480,11 +480,17 @@ proc liberty::vector_values {group} {
             dict set parts [lindex $item 1] $numbers
         }
     }
-    foreach name {index_1 values} {
+    foreach name $names {
         if {![dict exists $parts $name]} {
             error "table [lindex $group 1]: no $name"
         }
     }
+    return $parts
+}
+
+# {index_1 values} of one index
+proc liberty::vector_values {group} {
+    set parts [liberty::table_parts $group {index_1 values}]
     if {[dict exists $parts index_2]} {
         error "table [lindex $group 1]: an index_2 in a table of one index"
     }
@@ -496,23 +502,9 @@ proc liberty::vector_values {group} {
     return [list $index [lindex $values 0]]
 }
 
-# {index_1 index_2 rows} of a table group, with every count checked
+# {index_1 index_2 rows}
 proc liberty::table_values {group} {
-    set parts [dict create]
-    foreach item [lindex $group 3] {
-        if {[lindex $item 0] eq "complex"} {
-            set numbers {}
-            foreach argument [lindex $item 2] {
-                lappend numbers [lmap value [split $argument ,] {liberty::number [string trim $value]}]
-            }
-            dict set parts [lindex $item 1] $numbers
-        }
-    }
-    foreach name {index_1 index_2 values} {
-        if {![dict exists $parts $name]} {
-            error "table [lindex $group 1]: no $name"
-        }
-    }
+    set parts [liberty::table_parts $group {index_1 index_2 values}]
     set index1 [lindex [dict get $parts index_1] 0]
     set index2 [lindex [dict get $parts index_2] 0]
     set rows [dict get $parts values]

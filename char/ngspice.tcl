@@ -1,6 +1,6 @@
 namespace eval ngspice {}
 
-# model lines for one [[corner]] table, line for line as signoff writes them
+# corner models, as signoff writes them
 proc ngspice::header {corner options pdk} {
     set process [dict get $corner process]
     set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
@@ -39,8 +39,7 @@ proc ngspice::header {corner options pdk} {
     return [join $lines \n]\n
 }
 
-# printed "name = value" lines of a log; every name asked for must be there
-# exactly once as a number, and a failed measurement of that name stops the read
+# printed measurements of a log
 proc ngspice::measurements {log names} {
     if {[catch {open $log r} channel]} {
         error "no output of deck [file rootname $log].spice"
@@ -81,7 +80,7 @@ proc ngspice::measurements {log names} {
     return $result
 }
 
-# words of each line of a netlist, continuation lines joined
+# netlist words by line
 proc ngspice::netlist_lines {path} {
     if {[catch {open $path r} channel]} {
         error "cannot read netlist $path"
@@ -92,7 +91,7 @@ proc ngspice::netlist_lines {path} {
     return [lmap line [split $text \n] {regexp -all -inline {\S+} $line}]
 }
 
-# lines of one subcircuit's body
+# body lines of a subcircuit
 proc ngspice::subckt_body {path cell} {
     set body {}
     set inside 0
@@ -114,7 +113,6 @@ proc ngspice::subckt_body {path cell} {
     error [expr {$inside ? "no .ends for $cell in $path" : "no .subckt $cell in $path"}]
 }
 
-# ports of a subcircuit as written
 proc ngspice::subckt_ports {path name} {
     foreach words [ngspice::netlist_lines $path] {
         if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] $name]} {
@@ -140,8 +138,7 @@ proc ngspice::spiceinit {folder} {
     close $channel
 }
 
-# run decks side by side, at most jobs at once, each in its own folder with
-# its log beside it; returns seconds per deck
+# parallel runs, seconds per deck
 proc ngspice::run {decks jobs} {
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "jobs must be a whole number of at least 1, not '$jobs'"

@@ -1,6 +1,6 @@
 namespace eval sequential {}
 
-# grid slews of the constraint, pulse-width and input energy tables
+# input table slew points
 set sequential::points {0 3 6}
 
 # push-out, search resolution, time steps per last bracket
@@ -8,19 +8,19 @@ set sequential::push_out 0.1
 set sequential::resolution 0.01
 set sequential::bracket_steps 10
 
-# settled CLK to Q against its table
+# settled CLK to Q tolerance
 set sequential::settled_error 0.05
 
 # pulse deadline in CLK to Q delays
 set sequential::pulse_late 2.0
 
-# time steps per settling time of Q: delay tables, input runs
+# time steps per settling time
 set sequential::steps {delay 200 input 200}
 
-# Leakage is averaged over the second half of a quiet time this long (s)
-# after the state is clocked in. The nodes between two off devices settle
-# through leakage alone, in up to seconds at ss. The steps are those of the
-# whole run and the points of the clock before the quiet time.
+# leakage is averaged over the second half of a quiet time this long (s)
+# after the state is clocked in, because the nodes between two off devices
+# settle through leakage alone, in up to seconds at ss. The steps are those
+# of the whole run and the points of the clock before the quiet time.
 set sequential::quiet 1000
 set sequential::leakage_steps 200
 
@@ -28,10 +28,10 @@ proc sequential::ramp {slew} {
     return [expr {$slew * 1e-9 / 0.6}]
 }
 
-# Time in s that Q takes to settle after its clock edge, by the slower edge.
-# The grid's settle time per fF is taken over 10 fF more than the load,
-# because the clock inverters and latches ahead of Q delay it by about four
-# times the time that an inverter takes to charge 1 fF.
+# settling time of Q in s, by the slower edge. The grid's settle per fF is
+# taken over 10 fF more than the load, because the clock inverters and
+# latches ahead of Q delay it by about four times the time that an inverter
+# takes to charge 1 fF.
 proc sequential::settle {grid load} {
     set settle [dict get $grid settle]
     return [expr {max([dict get $settle rise], [dict get $settle fall]) * ($load + 10) * 1e-9}]
@@ -73,10 +73,10 @@ proc sequential::wave {vdd level edges end} {
     return $points
 }
 
-# Extra points every until/count s up to until, on the lines between the
-# points given. Each point of a PWL source is a breakpoint, so that the
-# edges that set a state are followed closely while the time step of the
-# quiet time after them grows freely.
+# extra points every until/count s up to until, on the lines between the
+# points given. Each point of a PWL source is a breakpoint, so the edges that
+# set a state are followed closely while the step of the quiet time after
+# them grows freely.
 proc sequential::paced {points until count} {
     set result [lrange $points 0 1]
     foreach {time value} [lrange $points 2 end] {
@@ -96,7 +96,7 @@ proc sequential::source {node points} {
     return [list "alter @v$node\[dc\] = [lindex $points 1]" "alter @v$node\[pwl\] = \[ $points \]"]
 }
 
-# pass test: Q past 50 % from the deadline to finish, ending within 10 % of the rail
+# pass: Q past 50 % from the deadline to finish, ending within 10 % of the rail
 proc sequential::capture {result node level deadline finish vdd} {
     set half [char::value [expr {0.5 * $vdd}]]
     set lines [list "if $deadline ge $finish" "echo Error: deadline of $result past the end of its run" "end"]
@@ -112,8 +112,7 @@ proc sequential::capture {result node level deadline finish vdd} {
     return $lines
 }
 
-# Bisection from a failing lower to a passing upper end, halved count times
-# once both ends are tried; prints upper_TAG, lower_TAG and high_TAG.
+# bisection of a bracket
 proc sequential::bisect {tag lower upper count trial} {
     set value value_$tag
     set lines [list "let $value = [char::value $upper]"]
@@ -148,7 +147,7 @@ proc sequential::halvings {span delay} {
     return $count
 }
 
-# settled CLK to Q and Q slew at the middle load
+# CLK to Q and slew at middle load
 proc sequential::references {title values grid} {
     set slews [dict get $grid slews]
     set middle_load [lindex [char::middle $grid] 1]
@@ -166,9 +165,9 @@ proc sequential::references {title values grid} {
     return $references
 }
 
-# Constraint brackets span the slower CLK to Q and the whole D ramp either
-# side of the edge, because the master can be slower for D falling than Q
-# is for its fall.
+# constraint brackets span the slower CLK to Q and the whole D ramp either
+# side of the edge, because the master can be slower for D falling than Q is
+# for its fall
 proc sequential::searches {grid references} {
     set slews [dict get $grid slews]
     set slowest [dict create]
@@ -214,7 +213,6 @@ proc sequential::search {tag kind edge output data_slew clock_slew point row col
         lower $lower upper $upper halvings $count last $last step [expr {$last / $sequential::bracket_steps}]]
 }
 
-# resolution line
 proc sequential::resolution_text {title searches} {
     set parts {}
     foreach kinds {{setup hold} {high low}} label {constraints pulses} {
@@ -242,12 +240,12 @@ proc sequential::groups {searches} {
     return $groups
 }
 
-# leakage states, clock first, with the output last
+# leakage states, output last
 proc sequential::states {pins} {
     return [cells::combinations [list [dict get $pins clock] [dict get $pins data] [dict get $pins output]]]
 }
 
-# input runs: each data state of the clock and each stored level under the clock
+# D under each clock level, CLK under each stored level
 proc sequential::input_runs {pins} {
     set list {}
     foreach pin [list [dict get $pins data] [dict get $pins clock]] {
@@ -261,7 +259,7 @@ proc sequential::input_runs {pins} {
     return $list
 }
 
-# what every part of a deck needs of one cell at one corner
+# shared deck values
 proc sequential::context {name cell corner netlist} {
     set grid [char::grid $corner]
     set vdd [dict get $corner vdd]
@@ -281,13 +279,12 @@ proc sequential::context {name cell corner netlist} {
         fast [sequential::ramp [lindex $slews 0]] wiring $wiring supply_current [join [dict get $wiring powered] " + "]]
 }
 
-# Deck of one flop at one corner, one ngspice process: the CLK to Q tables,
-# leakage and input runs. parts may leave some out.
+# deck of one flop
 proc sequential::deck {name cell corner header netlist folder {parts {delay leakage input}}} {
     set context [sequential::context $name $cell $corner $netlist]
     dict with context {}
 
-    set lines [sequential::head $context $corner $header $netlist ""]
+    set lines [char::head "$name at [dict get $corner name], written by char/sequential.tcl" $header $netlist $name $wiring]
     lappend lines "v$clock $clock 0 dc 0 pwl(0 0 1e-9 0)" "v$data $data 0 dc 0 pwl(0 0 1e-9 0)"
     lappend lines "cl $out 0 1e-15"
     lappend lines ".control"
@@ -304,37 +301,22 @@ proc sequential::deck {name cell corner header netlist folder {parts {delay leak
     lappend lines ".endc" ".end"
 
     set path [file join $folder $name.spice]
-    sequential::write $path $lines
+    char::write $path $lines
     return [dict create deck $path names $names pins $pins parts $parts]
 }
 
-# deck head
-proc sequential::head {context corner header netlist what} {
-    dict with context {}
-    set lines [list "$name at [dict get $corner name], ${what}written by char/sequential.tcl"]
-    lappend lines [string trimright $header] ".include [file normalize $netlist]"
-    lappend lines {*}[dict get $wiring sources] "xdut [dict get $wiring nodes] $name"
-    return $lines
-}
-
-proc sequential::write {path lines} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-}
-
-# The nodes between stacked devices keep the level of their last clock
-# phase for milliseconds, and from the operating point alone CLK to Q came
-# out up to 5 % short near the push-out. So each deck takes the flop once
-# through a clocked context, and every trial starts with each node held at
-# its context level by 1 mS, released before the first edge.
+# the nodes between stacked devices keep the level of their last clock phase
+# for milliseconds, and from the operating point alone CLK to Q came out up
+# to 5 % short near the push-out. So each deck takes the flop once through a
+# clocked context, and every trial starts with each node held at its context
+# level by 1 mS, released before the first edge.
 proc sequential::search_deck {name cell corner header netlist folder group searches} {
     set context [sequential::context $name $cell $corner $netlist]
     dict with context {}
     set inner [sequential::inner_nodes $netlist $name]
 
-    set lines [sequential::head $context $corner $header $netlist "$group searches "]
+    set lines [char::head "$name at [dict get $corner name], $group searches written by char/sequential.tcl" \
+        $header $netlist $name $wiring]
     lappend lines "v$clock $clock ${clock}_back dc 0 pwl(0 0 1 0)" "v${clock}_back ${clock}_back 0 dc 0 pwl(0 0 1 0)"
     lappend lines "v$data $data 0 dc 0 pwl(0 0 1 0)"
     lappend lines "cl $out 0 [char::value [expr {$load * 1e-15}]]"
@@ -346,6 +328,7 @@ proc sequential::search_deck {name cell corner header netlist folder group searc
     }
     lappend lines ".control" "let pass = 0"
 
+    # context runs
     set contexts [dict create]
     foreach search $searches {
         dict set contexts [sequential::context_key $search] [sequential::context_of $search]
@@ -366,6 +349,7 @@ proc sequential::search_deck {name cell corner header netlist folder group searc
         lappend lines {*}[sequential::context_run $context $levels $key $inner $slower $step]
     }
 
+    # trials
     set names {}
     foreach search $searches {
         set tag [dict get $search tag]
@@ -387,7 +371,7 @@ proc sequential::search_deck {name cell corner header netlist folder group searc
     lappend lines ".endc" ".end"
 
     set path [file join $folder ${name}_$group.spice]
-    sequential::write $path $lines
+    char::write $path $lines
     return [dict create deck $path names $names searches $searches]
 }
 
@@ -422,7 +406,7 @@ proc sequential::context_key {search} {
     return [join [sequential::context_of $search] ""]
 }
 
-# context run into context_KEY_NODE
+# context run into context_KEY_NODE vectors
 proc sequential::context_run {context levels key inner slower step} {
     dict with context {}
     lassign $levels stored first last moves high
@@ -464,7 +448,6 @@ proc sequential::transplant {key inner out} {
     return $lines
 }
 
-# nodes inside a subcircuit
 proc sequential::inner_nodes {path name} {
     set ports [string tolower [ngspice::subckt_ports $path $name]]
     set nodes {}
@@ -498,9 +481,9 @@ proc sequential::inner_nodes {path name} {
     return [lsort -unique $nodes]
 }
 
-# CLK to Q: a fast clock pulse stores 0 while D rises, Q rises at the next
-# edge, D falls, and Q falls at the one after. Only these two edges take the
-# table's slew.
+# a fast clock pulse stores 0 while D rises, Q rises at the next edge, D
+# falls, and Q falls at the one after. Only these two edges take the table's
+# slew.
 proc sequential::delay_part {context} {
     dict with context {}
     set lines {}
@@ -544,7 +527,7 @@ proc sequential::delay_part {context} {
     return [list $lines $names]
 }
 
-# leakage: a fast clock edge stores Q, D takes its level, and the cell stays quiet
+# store Q, set D, stay quiet
 proc sequential::leakage_part {context} {
     dict with context {}
     set lines {}
@@ -584,7 +567,7 @@ proc sequential::leakage_part {context} {
     return [list $lines $names]
 }
 
-# inputs: D moves under each clock level, CLK with D and Q equal; a fast clock pulse stores Q first
+# store Q, move D or CLK
 proc sequential::input_part {context} {
     dict with context {}
     set lines {}
@@ -663,7 +646,7 @@ proc sequential::constraint_trial {context search start value} {
     return [concat $lines [sequential::trial_end $search $out $vdd [expr {[dict get $search output] eq "rise"}]]]
 }
 
-# CLK to Q with D long settled
+# CLK to Q, D settled
 proc sequential::settled_trial {context search start} {
     dict with context {}
     set ramp [sequential::ramp [dict get $search clock_slew]]
@@ -679,7 +662,7 @@ proc sequential::settled_trial {context search start} {
     return $lines
 }
 
-# one rising clock edge with its 50 % point at vector edge
+# rising clock edge at vector edge
 proc sequential::clock_edge {vdd clock ramp} {
     set lines [list "let clock_start = edge - [char::value [expr {$ramp / 2}]]" "let clock_stop = clock_start + [char::value $ramp]"]
     lappend lines "alter @v$clock\[dc\] = 0"
@@ -696,7 +679,7 @@ proc sequential::trial_end {search out vdd level} {
     return $lines
 }
 
-# A pulse of the tried width at 50 %, the sum of two ramps at the table's
+# a pulse of the tried width at 50 %, the sum of two ramps at the table's
 # slew, so that one narrower than its ramp stops short of the rail. A low
 # pulse starts from the high clock of its context.
 proc sequential::pulse_trial {context search start value} {
@@ -731,7 +714,7 @@ proc sequential::levels_text {pins levels} {
     return [join [lmap {pin level} [sequential::named $pins $levels] {string cat "$pin = $level"}] ", "]
 }
 
-# levels of clock, data and output as a dict by pin
+# levels by pin
 proc sequential::named {pins levels} {
     set named {}
     foreach key {clock data output} level $levels {
@@ -740,10 +723,7 @@ proc sequential::named {pins levels} {
     return $named
 }
 
-# Leakage in pW by the levels of clock, data and output, each state's
-# stored level checked at the end of its quiet time. The figure of a state
-# is the power of every source, the inputs' included, from the currents of
-# the sources at 0 V.
+# leakage in pW by state
 proc sequential::leakage_figures {title pins values deck vdd} {
     set leakage [dict create]
     foreach levels [sequential::states $pins] n [lsearch -all [sequential::states $pins] *] {
@@ -762,7 +742,7 @@ proc sequential::leakage_figures {title pins values deck vdd} {
     return $leakage
 }
 
-# least passing value of a search in ns, bracket and settled CLK to Q checked
+# least passing value in ns
 proc sequential::bisection_value {title values search deck} {
     dict with search {}
     set text "$title: $kind of [expr {$kind in {setup hold} ? "D $edge" : "CLK for Q $edge"}],\
@@ -785,12 +765,12 @@ proc sequential::bisection_value {title values search deck} {
     return [expr {$high * 1e9}]
 }
 
-# liberty figures of one flop at one corner
+# liberty figures of a flop
 proc sequential::figures {name cell corner job searches} {
     set grid [char::grid $corner]
     set vdd [dict get $corner vdd]
     set deck [dict get $job deck]
-    set values [ngspice::measurements [file rootname $deck].log [dict get $job names]]
+    set values [char::measurements $job]
     set pins [dict get $job pins]
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
@@ -804,7 +784,7 @@ proc sequential::figures {name cell corner job searches} {
         lappend states [cells::when [sequential::named $pins $levels]] $power
     }
 
-    # CLK to Q; energy less the leakage of the state after the edge, and less CV2 of a rising Q
+    # CLK to Q, its energy less the leakage after the edge and the CV2 of a rising Q
     set tables [dict create]
     foreach edge {rise fall} {
         set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
@@ -842,7 +822,7 @@ proc sequential::figures {name cell corner job searches} {
         }
     }
 
-    # inputs: energy of each edge, and capacitance at the middle slew, the greater of the two levels
+    # input energy and capacitance
     set index [lmap point $sequential::points {lindex $slews $point}]
     set inputs [dict create]
     foreach pin [dict get $cell inputs] {
@@ -896,7 +876,7 @@ proc sequential::figures {name cell corner job searches} {
     set found [dict create]
     foreach search_job $searches {
         set search_deck [dict get $search_job deck]
-        set found_values [ngspice::measurements [file rootname $search_deck].log [dict get $search_job names]]
+        set found_values [char::measurements $search_job]
         foreach search [dict get $search_job searches] {
             dict set found [dict get $search kind] [dict get $search edge] [dict get $search row] [dict get $search column] \
                 [sequential::bisection_value $title $found_values $search $search_deck]
@@ -927,7 +907,6 @@ proc sequential::figures {name cell corner job searches} {
         ff [dict get $cell ff]]
 }
 
-# a pulse must be wide enough for either level of Q
 proc sequential::widest {rise fall} {
     return [expr {max($rise, $fall)}]
 }

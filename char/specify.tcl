@@ -13,9 +13,9 @@ proc specify::cell_group {library name} {
     return [lindex $found 0]
 }
 
-# timing groups of a cell as {pin related sense type group}; a group with a
-# when is left out, since the one without it is the slowest side state, and
-# so are the timing checks
+# timing groups as {pin related sense type group}. A group with a when is
+# left out, since the one without it is the slowest side state, and so are
+# the timing checks.
 proc specify::arcs {cell} {
     set list {}
     foreach pin [liberty::groups [lindex $cell 3] pin] {
@@ -41,7 +41,7 @@ proc specify::check_type {type} {
     return [regexp {^(setup|hold)_(rising|falling)$|^min_pulse_width$} $type]
 }
 
-# first entry of a table of one or two indexes
+# first entry of a table
 proc specify::first {group} {
     foreach item [lindex $group 3] {
         if {[lindex $item 0] eq "complex" && [lindex $item 1] eq "index_2"} {
@@ -51,8 +51,7 @@ proc specify::first {group} {
     return [lindex [liberty::vector_values $group] 1 0]
 }
 
-# entry 1 of a timing check's table, from the library where it is greatest:
-# a setup or hold of a pin against its clock, or a pulse width of the clock
+# timing check limit
 proc specify::limit {libraries name pin related type table} {
     set greatest {}
     foreach library $libraries {
@@ -81,7 +80,7 @@ proc specify::limit {libraries name pin related type table} {
     return $greatest
 }
 
-# entry (1, 1), the smallest slew and load, from the library where it is greatest: the slow corner
+# greatest entry (1, 1) of an arc
 proc specify::pick {libraries name pin related table {type combinational}} {
     set greatest {}
     foreach library $libraries {
@@ -130,6 +129,7 @@ proc specify::module {name cell libraries source} {
         }
     }
 
+    # ports
     set lines [list "// $source" "`timescale 1ns / 1ps" "" "`celldefine"]
     set ports [lmap port $names {string cat "    " $port}]
     lappend lines "module $name ("
@@ -177,7 +177,7 @@ proc specify::module {name cell libraries source} {
         lappend lines "" "    assign $port = $value;"
     }
 
-    # A three-state path has six delays (0-1, 1-0, 0-z, z-1, 1-z, z-0). The
+    # a three-state path has six delays (0-1, 1-0, 0-z, z-1, 1-z, z-0). The
     # enable's rise and fall stand for 0-1 and 1-0, which the output only
     # makes through z.
     set paths {}
@@ -205,8 +205,8 @@ proc specify::module {name cell libraries source} {
         lappend paths [format "        (%s %s %s) = (%.3f, %.3f);" $related $polarity $pin $rise $fall]
     }
 
-    # timing checks of a flop; Liberty's rise_constraint is that of a rising
-    # data edge, and of a high clock pulse
+    # flop timing checks. Liberty's rise_constraint is that of a rising D and
+    # of a high clock pulse.
     if {[dict exists $cell ff]} {
         set options [lrange [dict get $cell ff] 2 end]
         set clock [dict get $options clocked_on]

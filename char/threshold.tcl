@@ -1,11 +1,12 @@
 namespace eval threshold {}
 
-# input voltages at which the output passes level
+# input voltages of the crossings
 proc threshold::crossings {pairs level} {
     if {[llength $pairs] < 2} {
         error "sweep has [llength $pairs] points, at least 2 needed"
     }
 
+    # sweep checks
     set previous {}
     foreach pair $pairs {
         if {[llength $pair] != 2} {
@@ -61,7 +62,7 @@ proc threshold::crossings {pairs level} {
     return $result
 }
 
-# switching threshold at vdd/2, which must be crossed exactly once
+# switching threshold at vdd/2
 proc threshold::find {pairs vdd} {
     set level [expr {$vdd / 2.0}]
     set found [crossings $pairs $level]
@@ -78,7 +79,7 @@ proc threshold::offset {vm vdd} {
     return [expr {($vm - $half) / $half * 100.0}]
 }
 
-# ngspice wrdata output of one vector: a scale and a value on each line
+# ngspice wrdata pairs
 proc threshold::read_wrdata {path} {
     if {![file isfile $path]} {
         error "no data file $path"
@@ -106,8 +107,7 @@ proc threshold::read_wrdata {path} {
     return $pairs
 }
 
-# row of a sweep table {key vm} whose vm lies nearest target; the first such
-# row is kept on a tie
+# nearest row, first on a tie
 proc threshold::nearest {rows target} {
     if {[llength $rows] == 0} {
         error "empty sweep table"
@@ -123,7 +123,7 @@ proc threshold::nearest {rows target} {
     return $best
 }
 
-# a decimal number within double range; nan, inf and hex are refused
+# decimal within double range, so nan, inf and hex are refused
 proc threshold::finite {value} {
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         return 0

@@ -1,7 +1,7 @@
 namespace eval toml {}
 
-# tables, arrays of tables, strings, numbers, booleans, arrays and inline
-# tables; anything else stops the read with the file and line
+# reads only tables, arrays of tables, strings, numbers, booleans, arrays
+# and inline tables
 proc toml::read {path} {
     set channel [open $path r]
     set lines [split [::read $channel] \n]
@@ -77,7 +77,6 @@ proc toml::read {path} {
     return $data
 }
 
-# value at a key path, with the path named when it is absent
 proc toml::get {data args} {
     if {![dict exists $data {*}$args]} {
         error "missing key [join $args .]"
@@ -124,7 +123,7 @@ proc toml::balanced {text} {
     return [expr {$depth <= 0 && !$quoted}]
 }
 
-# parse one value from the front of text; returns {value rest}
+# first value and the rest
 proc toml::value {text} {
     set text [string trimleft $text]
     set first [string index $text 0]

@@ -1,7 +1,7 @@
 CI time budget
 ==============
 
-CI runs ``bash .ci/run``, which calls ``make test``: the layout views and their extraction, the unit tests, the band check of every leaf, the enable-contact check, the other views, characterisation and the whole sign-off run with its faults. The specification allows 60 minutes. The CI machine has two cores.
+CI runs ``bash .ci/run``, which calls ``make test``: the layout views and their extraction, the unit tests, the band and width checks of every leaf, the enable-contact check, the other views, characterisation and the whole sign-off run with its faults. The specification allows 60 minutes. The CI machine has two cores.
 
 The times below were taken on 2026-12-20 from a fresh clone of commit b6dae4b, each step started by itself under ``taskset -c 2,3`` so that it had two cores, while the whole ``.ci/run`` of the same commit ran in another fresh clone under ``taskset -c 0,1`` with HOME empty and took 29 min 30 s. Steps do not add up to it exactly, because each one here was started apart.
 

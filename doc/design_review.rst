@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any cell was drawn, and again by reading cases against the plan and the specification. Each finding is kept here with the failing case, its severity, the fix or the reason for none, and the test, run or issue that covers it. Findings R1 to R15 are those of the plan review. R16 was found when the first cells met the abutment check, and R17 is the first case of the second reading. R18 to R24 come from a review of the landed code, which included an independent simulation of zdg_inv_1 and faults planted in copies. R25 to R31 come from a review of the clocked-inverter leaf, zdg_clkinv_1 and zdg_dcdly_1 before they landed, with simulations of the extracted cells, Magic and KLayout runs on rows of them, and the planted fault built in a copy. R32 to R36 come from a review of zdg_dfc2_1 before it landed, with transient runs of the extracted cell at both corners, Magic runs on the tile and on abutted copies, and OpenROAD placement, power straps and routing of eight copies. R37 to R42 come from two runs of the extracted zdg_dfc2_1 after it landed, R43 from the second simulation of the constraints that replaced them, and PC1 to PC4 from the review of the plan changes that followed them.
+The plan was reviewed before any cell was drawn, and again by reading cases against the plan and the specification. Each finding is kept here with the failing case, its severity, the fix or the reason for none, and the test, run or issue that covers it. Findings R1 to R15 are those of the plan review. R16 was found when the first cells met the abutment check, and R17 is the first case of the second reading. R18 to R24 come from a review of the landed code, which included an independent simulation of zdg_inv_1 and faults planted in copies. R25 to R31 come from a review of the clocked-inverter leaf, zdg_clkinv_1 and zdg_dcdly_1 before they landed, with simulations of the extracted cells, Magic and KLayout runs on rows of them, and the planted fault built in a copy. R32 to R36 come from a review of zdg_dfc2_1 before it landed, with transient runs of the extracted cell at both corners, Magic runs on the tile and on abutted copies, and OpenROAD placement, power straps and routing of eight copies. R37 to R42 come from two runs of the extracted zdg_dfc2_1 after it landed, R43 from the second simulation of the constraints that replaced them, and PC1 to PC4 from the review of the plan changes that followed them. R44 to R47 come from a second review of the landed code, with ten faults planted in copies and an independent simulation of the new cells. The same review found figures in R19, R29 and R36 stale, and those rows now give the runs that made their figures.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - The sense of vm_inv_1 was never tested. A copy of benches/vm.tcl that reports VDD − Vm passed every test, because the inverter sits at −0.004 % and the flipped figure is +0.004 %.
      - high
      - tests/test_vm.tcl runs the bench on behavioural stand-in cells whose thresholds are 0.20 V (inverting) and 0.32 V (non-inverting), with a held enable, and on a missing ``SIGNOFF_`` variable, a garbled PORT=level word and unknown ports, each of which must fail.
-     - tests/test_vm.tcl. The copy that reports VDD − Vm fails 5 of its checks.
+     - tests/test_vm.tcl. A copy of the bench at c72fd39 that reports VDD − Vm fails 7 of its 35 checks (run on 2026-12-20).
    * - R20
      - ngspice 45 runs two solver threads whatever OMP_NUM_THREADS says, and only char/ wrote the .spiceinit that holds it to one. The benches, the balance sweep and the unit tests ran on two threads.
      - medium
@@ -156,7 +156,7 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - The wires of zdg_dcdly_1 shifted by one finger put the A wire on li1 over the next finger's E pad and CLKN strap, which shorts A to E[1].
      - low
      - dcdly_recipe in gen/recipes.tcl draws the wires of each finger relative to it. With more than one finger, A reaches every finger but the last through a stack to met2, and Y runs on met1 at y = 0.51 um.
-     - tests/test_recipes.tcl. A trial build of zdg_dcdly_2 and zdg_dcdly_4 from the recipe passed the sign-off's drc, lvs, lef and abutment checks on 2026-12-19, and a DC run of the extracted cells gave finger-current ratios of 2.000 (dcdly_2 to dcdly_1 and dcdly_4 to dcdly_2, pull-up and pull-down, both corners).
+     - Not covered yet. tests/test_recipes.tcl counts only the met2 wires, and a copy of dcdly_recipe whose A wire on li1 starts at 4.305 um again, which draws it across the E and CLKN contacts of finger 1 in zdg_dcdly_2, passed it on 2026-12-20. The sign-off's LVS of zdg_dcdly_2 will cover it once that cell is in the library (issue 17). A trial build of zdg_dcdly_2 and zdg_dcdly_4 from the recipe passed the sign-off's drc, lvs, lef and abutment checks on 2026-12-19, and a DC run of the extracted cells gave finger-current ratios of 2.000 (dcdly_2 to dcdly_1 and dcdly_4 to dcdly_2, pull-up and pull-down, both corners).
    * - R30
      - Magic saves the MASKHINTS properties empty in build/mag, so a cell read back from there has no NSDM, PSDM or LVTN bands, and a row assembled from build/mag breaks nsdm.2.
      - low
@@ -188,7 +188,7 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - Taps at 60 sites in every row (R27) leave 59 sites between them. doc/library.rst gives the width, the ratio and its cause.
      - zdg_dfc2_1 is placed between taps in the core block, and its routed check passes.
    * - R36
-     - The thesis setup time (D at 80 % to X at 80 %) is 1.4 to 2.8 times the bisected capture boundary (tt, D rising: 176 against 122 ns; ss, D falling: 86.1 against 48.1 us), so it overstates the setup that a user needs.
+     - The thesis setup time (D at 80 % to X at 80 %) is no setup that a user can time with. Against the capture boundary it is 1.06 times for D rising and 1.61 times for D falling at tt (124.0 against 117.3 ns, 737.7 against 459.6 ns), and 0.97 and 1.32 times at ss (7.29 against 7.53 us, 85.8 against 64.96 us). The thesis figures are those of flop_dfc2_1 in the sign-off report of 9255f08, and the boundaries those of the search decks run on 2026-12-20 that doc/library.rst gives.
      - low
      - The Liberty setup follows the push-out rule since R37. The flop bench prints the thesis figure as the specification asks, and doc/library.rst relates the two.
      - setup items of the sign-off's arcs check; flop_dfc2_1.
@@ -247,3 +247,23 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - medium
      - The test reads the model. Both D edges are present, each limit equals its Liberty entry, and setup plus hold is above zero.
      - tests/test_verilog_models.tcl, with cases of a missing edge, a limit off the Liberty, a sum of exactly zero and a garbled line.
+   * - R44
+     - vm_dfc2_1 is blind to a halving of the master data pMOS drawn as two fingers of 0.42 um, which reads −4.0 % at tt. The planted fault dfc2_1_halved_master_pmos is caught only because one finger of 0.825 um carries far less than half the current of the three, as in R25.
+     - medium
+     - No fix within the specification's ±5 % row. The two-finger case is planted too, and its miss is kept.
+     - fault dfc2_1_two_narrow_fingers, on signoff/pending as a miss. Its fault run on 2026-12-20 read −3.983 % and matched in LVS.
+   * - R45
+     - The enable-contact check traced no met2. via1 was only in the metal1 plane and metal2 in none, so two poly contacts of one finger joined only through met2 counted as one contact and passed.
+     - medium
+     - One tracer in gen/trace.tcl serves the enable-contact check and the tie bench. It traces met2 through via1 and every other layer that gen/mag.tcl reads, and fails on paint of a layer that it does not model.
+     - tests/test_enables.tcl, with tests/cases/enables_met2.mag (two contacts, which the old tracer counted as one) and a layout with a layer that the tracer does not model.
+   * - R46
+     - A weaker flop passed everything. With the slave-latch nMOS drawn at 0.42 um in leaf/dfc2.spice and leaf/dfc2.mag, every unit test and every sign-off item was unchanged in that review. A literal width in the schematic matches the same width drawn in the leaf, so LVS cannot see it.
+     - medium
+     - Every w and l of a leaf schematic must be an entry of leaf/sizes.tcl, a width a width entry and a length a length entry. gen/widths.tcl checks every leaf in ``make unit`` and fails on a literal, an unknown entry, a missing w or l, another parameter or a line that it cannot read.
+     - tests/test_widths.tcl, which applies tests/cases/widths_dfc2_slave_nmos.patch to a copy of the leaf and expects XS_NC and XS_NA to be named.
+   * - R47
+     - The listed miss of the garbled-waveform case named the wrong cause. The test's own waveform reader passed the value 0.5x to ngspice unchecked, and ngspice read it as 0.5, because it ignores letters after a number that are no scale factor. The product reads no waveform text, and its log reader refuses a garbled number.
+     - low
+     - The test's reader refuses a value that is not a number, a level other than 0 or 1 and an odd count of numbers.
+     - tests/test_char_seq_capture.tcl, whose garbled-waveform case now stops in the reader and is no longer a miss.

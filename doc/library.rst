@@ -1,7 +1,7 @@
 zipdelaygen cell library
 ========================
 
-zipdelaygen is a SKY130 standard-cell library for a supply of 0.5 V. Its cells sit in rows 2.38 um high on a site of its own, unitzdg, and every logic device is a ``sky130_fd_pr__nfet_01v8_lvt`` or ``sky130_fd_pr__pfet_01v8`` of length 0.225 um, 1.5 times the minimum. Leaf tiles are drawn by hand in Magic. The generator in gen/ places them from a recipe, draws the rails, wells and implant bands around them from tech/template.tcl, and writes the layout, LEF and a layout netlist. The schematics are written by gen/netlist.tcl from the recipes and the hand-written leaf schematics, never from layout. Liberty comes from the project's own ngspice runs on the netlist that ``signoff extract`` writes.
+zipdelaygen is a SKY130 standard-cell library for a supply of 0.5 V. Its cells sit in rows 2.38 um high on a site of its own, unitzdg, and every logic device is a ``sky130_fd_pr__nfet_01v8_lvt`` or ``sky130_fd_pr__pfet_01v8`` of length 0.225 um, 1.5 times the minimum. Leaf tiles are drawn by hand in Magic. The generator in gen/ places them from a recipe, draws the rails, wells and implant bands around them from tech/template.tcl, and writes the layout, LEF and a layout netlist. The schematics are written by gen/netlist.tcl from the recipes and the hand-written leaf schematics, never from layout. Every width and length in a leaf schematic is an entry of leaf/sizes.tcl, and gen/widths.tcl refuses a literal. Liberty comes from the project's own ngspice runs on the netlist that ``signoff extract`` writes.
 
 Cells
 -----

@@ -9,7 +9,7 @@ namespace eval bands {
     variable gate_types {polycont}
 }
 
-# rects of a .mag file as a dict layer -> list of {x0 y0 x1 y1} in um
+# rects by layer, in um
 proc bands::boxes {file} {
     set layout [mag::read $file]
     set unit [dict get $layout unit]
@@ -33,7 +33,6 @@ proc bands::inside {box band} {
     return [expr {$y0 >= $low - $slack && $y1 <= $high + $slack}]
 }
 
-# returns a list of faults, empty when the leaf keeps to its bands
 proc bands::check {file} {
     variable device_types
     variable gate_types

@@ -1,4 +1,4 @@
-# run as: CELLS="zdg_inv_1 ..." magic -dnull -noconsole -rcfile <sky130A.magicrc> gen/build.tcl
+# usage: CELLS="CELL ..." magic -dnull -noconsole -rcfile MAGICRC gen/build.tcl
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech template.tcl]
@@ -35,8 +35,6 @@ proc place_leaves {leaves} {
     }
 }
 
-# nwell and pwell are paint, the implants are mask hints
-# wiring between leaves, drawn in the cell's own coordinates
 proc draw_wires {recipe} {
     if {![dict exists $recipe wires]} {
         return
@@ -46,6 +44,7 @@ proc draw_wires {recipe} {
     }
 }
 
+# wells are paint, implants are mask hints
 proc draw_bands {kind width} {
     foreach band [template::bands $kind $width] {
         lassign $band layer x0 y0 x1 y1
@@ -130,7 +129,7 @@ proc build_cell {cell recipe} {
     lef write $lef
     prepend_line $lef "# $cell, written by gen/build.tcl from gen/recipes.tcl and the leaf layouts"
 
-    # magic writes the .ext beside the first leaf that it read unless told
+    # magic writes the .ext beside the first leaf it read unless given a path
     extract path [file join $root build mag]
     extract all
     ext2spice lvs
@@ -162,12 +161,14 @@ proc write_site_lef {file} {
     close $channel
 }
 
+# folders and search path
 foreach folder {mag gds lef cdl} {
     file mkdir [file join $root build $folder]
 }
 path search [concat [file join $root leaf] [path search]]
 gds library false
 
+# cells
 set cells [expr {[info exists env(CELLS)] ? $env(CELLS) : [dict keys $recipes]}]
 set status 0
 foreach cell $cells {

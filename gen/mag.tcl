@@ -2,9 +2,8 @@ namespace eval mag {
     # sky130A lambda in um
     variable lambda 0.01
 
-    # paint layers of the leaves and the generated cells; magic saves the
-    # transistors of a flattened leaf as nmoslvt, pmos and nmos, so both
-    # spellings are known
+    # magic saves the transistors of a flattened leaf as nmoslvt, pmos and
+    # nmos, so both spellings are listed
     variable layers {
         nfetlvt nmoslvt pfet pmos nfet nmos
         ndiff pdiff ndiffc pdiffc
@@ -65,8 +64,6 @@ proc mag::label {words} {
     return [dict create text [join [lrange $rest $fields end]] layer $layer box $box port {}]
 }
 
-# rects by layer in internal units, the length of one unit in um, the
-# properties by name and the labels
 proc mag::read {path} {
     variable lambda
     variable layers

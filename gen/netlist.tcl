@@ -1,10 +1,10 @@
-# run as: tclsh gen/netlist.tcl [CELL ...]; writes build/cells/CELL.spice from recipes and leaf schematics
+# usage: tclsh gen/netlist.tcl ?CELL ...?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root gen recipes.tcl]
 source [file join $root leaf sizes.tcl]
 
-# a leaf schematic as {ports devices}, widths filled in from sizes.tcl
+# variables in a leaf schematic are filled in from leaf/sizes.tcl
 proc read_leaf {name} {
     global root sizes
     set file [file join $root leaf $name.spice]
@@ -49,7 +49,7 @@ proc read_leaf {name} {
     return [list $ports $devices]
 }
 
-# device lines of one leaf instance; nets that are no leaf port get the instance prefix
+# inner nets take the instance prefix
 proc place_devices {prefix ports devices connections} {
     set lines {}
     foreach device $devices {

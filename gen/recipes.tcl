@@ -1,8 +1,6 @@
-# cell recipes: leaves with their site offsets, and ports in netlist order
-# pins are {layer x y direction use} at a point of the leaf's wiring, in um
-
 set recipes [dict create]
 
+# ports in netlist order, pins at a point on the leaf's wiring in um
 dict set recipes zdg_inv_1 {
     kind logic
     sites 5
@@ -15,10 +13,7 @@ dict set recipes zdg_inv_1 {
     class {CORE}
 }
 
-# A finger is the enable inverter (inv, 5 sites) with the clocked inverter
-# (cinv, 8 sites) to its right. The clock nMOS gate of the cinv reaches the
-# enable inverter's poly, so the enable enters the finger at one contact,
-# and CLKN runs back on met1.
+# enable inverter (5 sites), then cinv (8 sites)
 set finger_sites 13
 
 proc at {x0 wire} {
@@ -26,6 +21,8 @@ proc at {x0 wire} {
     return [list $layer [format %.3f [expr {$x0 + $left}]] $bottom [format %.3f [expr {$x0 + $right}]] $top]
 }
 
+# poly joins the cinv nmos clock gate to the enable inverter input, so the
+# enable enters the finger at one contact, and CLKN runs back on met1
 proc finger_wires {site} {
     set x0 [expr {$site * 0.46}]
     return [list \
@@ -48,10 +45,8 @@ dict set recipes zdg_clkinv_1 [dict create \
     wires [finger_wires 0] \
     class {CORE}]
 
-# A dcdly cell is one finger for each bit of E, then the fixed inverter.
-# Its ports follow the drive in its name. Y of every finger joins the fixed
-# inverter on met1 at y 0.51; A of the last finger joins it on li1, and
-# every other finger reaches A through a stack up to met2.
+# every Y joins on met1 at y 0.51, and A runs on li1 from the last finger to
+# the fixed inverter and up to met2 for the other fingers
 proc dcdly_recipe {drive} {
     global finger_sites
     if {![regexp {^[1-9][0-9]*$} $drive]} {
@@ -98,8 +93,7 @@ proc dcdly_recipe {drive} {
 
 dict set recipes zdg_dcdly_1 [dcdly_recipe 1]
 
-# The flop is one leaf. Its master-latch node X keeps its name so that
-# benches can probe it.
+# master latch node X keeps its name for the benches to probe
 dict set recipes zdg_dfc2_1 {
     kind logic
     sites 55
@@ -131,16 +125,7 @@ dict set recipes zdg_fill_1 {
     class {CORE SPACER}
 }
 
-# leaf ports, in the order of each leaf schematic
-set leaf_ports {
-    inv {A Y VPWR VGND VPB VNB}
-    cinv {A CLK CLKN Y VPWR VGND VPB VNB}
-    dfc2 {D CLK Q VPWR VGND VPB VNB}
-    tap {VPWR VGND}
-    fill {}
-}
-
-# supply pins drawn by the generator on every cell
+# supply pins
 set supply_pins {
     VGND {metal1 ground inout}
     VPWR {metal1 power inout}

@@ -15,8 +15,16 @@ proc read_waves {path} {
             continue
         }
         set points [lassign $line name level]
-        if {[llength $points] % 2} {
+        if {$level ni {0 1}} {
+            error "$path: level '$level' of $name is not 0 or 1"
+        }
+        if {[llength $points] == 0 || [llength $points] % 2} {
             error "$path: odd count of numbers for $name"
+        }
+        foreach word $points {
+            if {![string is double -strict $word]} {
+                error "$path: '$word' of $name is not a number"
+            }
         }
         lappend waves $name $level [lmap {time value} $points {list [expr {$time * 1e-9}] $value}]
     }
@@ -82,13 +90,7 @@ fails "run cut short of the finish" {verdicts [capture_deck short $one 1e-06 2.9
 fails "deadline past the finish" {verdicts [capture_deck past $one 3e-06 2.9e-06 3e-06] $one} \
     "ngspice failed on deck *past.spice*deadline of verdict_rise_captured past the end*"
 
-# A listed miss, printed and not counted: ngspice reads the value 0.5x of
-# the garbled file as 0.5, so that waveform passes instead of stopping the run.
-if {[catch {
-    set garbled [read_waves [file join $cases char_seq_garbled.txt]]
-    verdicts [capture_deck garbled $garbled 1e-06 2.9e-06 3e-06] $garbled
-} result]} {
-    set result "error: $result"
-}
-puts "MISS garbled waveform (char_seq_garbled.txt): got {$result}, expected an ngspice failure"
+fails "garbled waveform file" {read_waves [file join $cases char_seq_garbled.txt]} "*'0.5x' of rise_garbled is not a number"
+fails "waveform of no level" {read_waves [file join $cases char_seq_no_level.txt]} "*level '2' of rise_two is not 0 or 1"
+fails "waveform of an odd count" {read_waves [file join $cases char_seq_odd.txt]} "*odd count of numbers for rise_odd"
 fails "missing waveform file" {read_waves [file join $cases char_seq_absent.txt]} "couldn't open*"

@@ -1,0 +1,5 @@
+* inverter whose pMOS width is scaled from its key
+.subckt inv A Y VPWR VGND VPB VNB
+XN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=$sizes(nmos_width) l=$sizes(length)
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2*$sizes(pmos_width) l=$sizes(length)
+.ends

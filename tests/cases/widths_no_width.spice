@@ -1,0 +1,5 @@
+* inverter whose nMOS has no width
+.subckt inv A Y VPWR VGND VPB VNB
+XN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt l=$sizes(length)
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=$sizes(pmos_width) l=$sizes(length)
+.ends

@@ -20,7 +20,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 |---|---|
 | tech/ | the row template |
 | leaf/ | hand-placed leaf tiles, their schematics, sizes.tcl and the balance sweep |
-| gen/ | recipes, the Magic generator, the netlister, the leaf band check and the enable-contact check |
+| gen/ | recipes, the Magic generator, the netlister, the leaf band and width checks, the tracer and the enable-contact check |
 | char/ | the characteriser and the Verilog writer |
 | benches/ | the project's benches |
 | block/ | the core block's netlist, the OpenROAD flow, the GDS writer and the technology LEF writer |
