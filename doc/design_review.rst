@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any cell was drawn, and again by reading cases against the plan and the specification. Each finding is kept here with the failing case, its severity, the fix or the reason for none, and the test, run or issue that covers it. Findings R1 to R15 are those of the plan review. R16 was found when the first cells met the abutment check, and R17 is the first case of the second reading. R18 to R24 come from a review of the landed code, which included an independent simulation of zdg_inv_1 and faults planted in copies. R25 to R31 come from a review of the clocked-inverter leaf, zdg_clkinv_1 and zdg_dcdly_1 before they landed, with simulations of the extracted cells, Magic and KLayout runs on rows of them, and the planted fault built in a copy. R32 to R36 come from a review of zdg_dfc2_1 before it landed, with transient runs of the extracted cell at both corners, Magic runs on the tile and on abutted copies, and OpenROAD placement, power straps and routing of eight copies. R37 to R42 come from two runs of the extracted zdg_dfc2_1 after it landed, R43 from the second simulation of the constraints that replaced them, and PC1 to PC4 from the review of the plan changes that followed them. R44 to R47 come from a second review of the landed code, with ten faults planted in copies and an independent simulation of the new cells. The same review found figures in R19, R29 and R36 stale, and those rows now give the runs that made their figures.
+The plan was reviewed before any cell was drawn, and again by reading cases against the plan and the specification. Each finding is kept here with the failing case, its severity, the fix or the reason for none, and the test, run or issue that covers it. Findings R1 to R15 are those of the plan review. R16 was found when the first cells met the abutment check, and R17 is the first case of the second reading. R18 to R24 come from a review of the landed code, which included an independent simulation of zdg_inv_1 and faults planted in copies. R25 to R31 come from a review of the clocked-inverter leaf, zdg_clkinv_1 and zdg_dcdly_1 before they landed, with simulations of the extracted cells, Magic and KLayout runs on rows of them, and the planted fault built in a copy. R32 to R36 come from a review of zdg_dfc2_1 before it landed, with transient runs of the extracted cell at both corners, Magic runs on the tile and on abutted copies, and OpenROAD placement, power straps and routing of eight copies. R37 to R42 come from two runs of the extracted zdg_dfc2_1 after it landed, R43 from the second simulation of the constraints that replaced them, and PC1 to PC4 from the review of the plan changes that followed them. R44 to R47 come from a second review of the landed code, with ten faults planted in copies and an independent simulation of the new cells. The same review found stale figures in R19 and R36, and found that R29 named a test that does not catch its case. Those rows are restated with the runs that made their figures.
 
 .. list-table::
    :header-rows: 1
