@@ -27,7 +27,7 @@ build/views.stamp: $(GEN) $(LEAVES)
 		|| { tail -20 build/views.log; exit 1; }
 	@touch $@
 
-build/cells/%.spice: gen/netlist.tcl gen/recipes.tcl $(LEAVES)
+build/cells/%.spice: gen/netlist.tcl gen/leaf.tcl gen/recipes.tcl $(LEAVES)
 	tclsh gen/netlist.tcl $*
 
 # signoff extract matches the layout against the committed schematic

@@ -3,50 +3,20 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root gen recipes.tcl]
 source [file join $root leaf sizes.tcl]
+source [file join $root gen leaf.tcl]
 
 # variables in a leaf schematic are filled in from leaf/sizes.tcl
 proc read_leaf {name} {
     global root sizes
     set file [file join $root leaf $name.spice]
-    set channel [open $file r]
-    set text [subst -nocommands -nobackslashes [read $channel]]
-    close $channel
-
-    set ports {}
-    set devices {}
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        switch -glob -nocase -- [lindex $words 0] {
-            .subckt {
-                if {[lindex $words 1] ne $name} {
-                    error "$file: subcircuit [lindex $words 1], expected $name"
-                }
-                set ports [lrange $words 2 end]
-                set inside 1
-            }
-            .ends {
-                set inside 0
-            }
-            X* {
-                if {!$inside} {
-                    error "$file: device outside the subcircuit: $line"
-                }
-                lappend devices $words
-            }
-            default {
-                error "$file: unexpected line: $line"
-            }
-        }
+    set leaf [leaf::read $file]
+    if {[dict get $leaf name] ne $name} {
+        error "$file: subcircuit [dict get $leaf name], expected $name"
     }
-    if {$inside} {
-        error "$file: no .ends"
-    }
-    return [list $ports $devices]
+    set devices [lmap device [dict get $leaf devices] {
+        lmap word [lindex $device 1] {subst -nocommands -nobackslashes $word}
+    }]
+    return [list [dict get $leaf ports] $devices]
 }
 
 # inner nets take the instance prefix

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] leaf.tcl]
+
 namespace eval widths {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
@@ -42,81 +44,28 @@ proc widths::parameter_faults {where name value sizes} {
 }
 
 # devices of a leaf schematic as {where parameters}, parameters a dict of
-# w and l as written; a line that can't be read is an error
+# w and l as written
 proc widths::devices {file} {
-    if {![file isfile $file]} {
-        error "no schematic $file"
-    }
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
-
     set devices {}
-    set inside 0
-    set subcircuits 0
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-
-        # subcircuit cards
-        if {$first eq ".subckt"} {
-            if {$inside} {
-                error "$file:$number: .subckt inside a subcircuit"
-            }
-            if {[llength $words] < 2} {
-                error "$file:$number: .subckt without a name"
-            }
-            set inside 1
-            incr subcircuits
-            continue
-        }
-        if {$first eq ".ends"} {
-            if {!$inside} {
-                error "$file:$number: .ends outside a subcircuit"
-            }
-            set inside 0
-            continue
-        }
-        if {![string match x* $first]} {
-            error "$file:$number: unexpected line: $line"
-        }
-        if {!$inside} {
-            error "$file:$number: device outside the subcircuit: $line"
-        }
-
-        # device: name, nets, model, parameters
-        set device [lindex $words 0]
+    foreach device [dict get [leaf::read $file] devices] {
+        lassign $device number words
+        set name [lindex $words 0]
         set model_index [lsearch -glob $words sky130_fd_pr__*]
-        if {$model_index < 2} {
-            error "$file:$number: device without nets or model: $line"
-        }
         set parameters [dict create]
         foreach word [lrange $words [expr {$model_index + 1}] end] {
-            if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> name value]} {
-                error "$file:$number: $device: unreadable parameter '$word'"
+            if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+                error "$file:$number: $name: unreadable parameter '$word'"
             }
-            set name [string tolower $name]
-            if {$name ni {w l}} {
-                error "$file:$number: $device: unexpected parameter '$word'"
+            set key [string tolower $key]
+            if {$key ni {w l}} {
+                error "$file:$number: $name: unexpected parameter '$word'"
             }
-            if {[dict exists $parameters $name]} {
-                error "$file:$number: $device: second $name="
+            if {[dict exists $parameters $key]} {
+                error "$file:$number: $name: second $key="
             }
-            dict set parameters $name $value
+            dict set parameters $key $value
         }
-        lappend devices [list "[file tail $file]:$number: $device" $parameters]
-    }
-    if {$inside} {
-        error "$file: no .ends"
-    }
-    if {$subcircuits == 0} {
-        error "$file: no .subckt"
+        lappend devices [list "[file tail $file]:$number: $name" $parameters]
     }
     return $devices
 }

@@ -61,6 +61,7 @@ check "no width" {widths_case widths_no_width.spice} {{widths_no_width.spice:3: 
 fails "garbled line" {widths_case widths_garbled.spice} "*widths_garbled.spice:5: unexpected line: zes(length)"
 fails "multiplier" {widths_case widths_multiplier.spice} "*widths_multiplier.spice:4: XP1: unexpected parameter 'm=2'"
 fails "no .ends" {widths_case widths_no_ends.spice} "*widths_no_ends.spice: no .ends"
+fails "second subcircuit" {widths_case widths_two_subckt.spice} "*widths_two_subckt.spice:5: a second .subckt"
 fails "missing leaf" {widths_case no_such_leaf.spice} "no schematic *no_such_leaf.spice"
 fails "missing sizes" {widths::sizes [file join $cases no_such_sizes.tcl]} "no sizes file *no_such_sizes.tcl"
 fails "garbled sizes" {widths::sizes [file join $cases widths_sizes_garbled.tcl]} "*widths_sizes_garbled.tcl: *"
