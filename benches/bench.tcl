@@ -19,6 +19,21 @@ proc bench::environment {variable} {
     return $::env($variable)
 }
 
+proc bench::instance {name cell ports nodes} {
+    set line [list $name]
+    foreach port $ports {
+        set key [string tolower $port]
+        if {![dict exists $nodes $key]} {
+            error "$cell has port $port, which the bench does not drive"
+        }
+        lappend line [dict get $nodes $key]
+    }
+    if {[llength $ports] != [dict size $nodes]} {
+        error "$cell has ports $ports, expected [string toupper [dict keys $nodes]]"
+    }
+    return [join [concat $line $cell]]
+}
+
 proc bench::simulate {deck} {
     ngspice::run [list $deck] 1
     return [file rootname $deck].log

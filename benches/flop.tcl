@@ -69,21 +69,6 @@ proc flop::write_deck {path lines} {
     return $path
 }
 
-proc flop::instance {name cell ports nodes} {
-    set line [list $name]
-    foreach port $ports {
-        set key [string tolower $port]
-        if {![dict exists $nodes $key]} {
-            error "$cell has port $port, which the bench does not drive"
-        }
-        lappend line [dict get $nodes $key]
-    }
-    if {[llength $ports] != [dict size $nodes]} {
-        error "$cell has ports $ports, expected [string toupper [dict keys $nodes]]"
-    }
-    return [join [concat $line $cell]]
-}
-
 # use gear and an abstol below the 0.3 fA that the flop draws at ss, because
 # trapezoidal integration leaves about 0.2 nA of ringing on quiet nodes
 proc flop::circuit {title header netlist cell inverter flop_ports inverter_ports} {
@@ -92,9 +77,9 @@ proc flop::circuit {title header netlist cell inverter flop_ports inverter_ports
     lappend lines "vdrv drv 0 {vdd}" "vflop fl 0 {vdd}" "vfgnd fg 0 0"
     lappend lines "vd ds 0 dc 0 pwl(0 0 1 0)" "vc cs 0 dc 0 pwl(0 0 1 0)"
     foreach {name in out} {xd1 ds dn xd2 dn d xc1 cs cn xc2 cn clk xload q ql} {
-        lappend lines [flop::instance $name $inverter $inverter_ports [dict merge $supplies [list a $in y $out]]]
+        lappend lines [bench::instance $name $inverter $inverter_ports [dict merge $supplies [list a $in y $out]]]
     }
-    lappend lines [flop::instance xdut $cell $flop_ports {clk clk d d q q vpwr fl vpb fl vgnd fg vnb fg}]
+    lappend lines [bench::instance xdut $cell $flop_ports {clk clk d d q q vpwr fl vpb fl vgnd fg vnb fg}]
     return $lines
 }
 

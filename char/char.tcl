@@ -637,32 +637,38 @@ proc char::main {arguments} {
     }
     set seconds [ngspice::run $decks [dict get $options --jobs]]
 
-    # flop searches, bracketed from the CLK to Q tables
+    # flop searches, bracketed from the CLK to Q tables, stage by stage
     set searches [dict create]
     set more {}
-    foreach name $names {
-        set cell [cells::get $name]
-        if {![dict exists $cell ff]} {
-            continue
-        }
-        foreach corner $corners {
-            set corner_name [dict get $corner name]
-            set job [dict get $jobs $name $corner_name]
-            set values [char::measurements $job]
-            set grid [char::grid $corner]
-            set list [sequential::searches $grid [sequential::references "$name at $corner_name" $values $grid]]
-            puts [sequential::resolution_text "$name at $corner_name" $list]
-            set search_jobs {}
-            dict for {group members} [sequential::groups $list] {
-                set search_job [sequential::search_deck $name $cell $corner [dict get $job header] [dict get $job netlist] \
-                    [dict get $job folder] $group $members]
-                lappend search_jobs $search_job
-                lappend more [dict get $search_job deck]
+    foreach stage $sequential::stages {
+        set staged {}
+        foreach name $names {
+            set cell [cells::get $name]
+            if {![dict exists $cell ff]} {
+                continue
             }
-            dict set searches $name $corner_name $search_jobs
+            foreach corner $corners {
+                set corner_name [dict get $corner name]
+                set title "$name at $corner_name"
+                set job [dict get $jobs $name $corner_name]
+                set values [char::measurements $job]
+                set grid [char::grid $corner]
+                set done [expr {[dict exists $searches $name $corner_name] ? [dict get $searches $name $corner_name] : {}}]
+                set list [sequential::searches $grid [sequential::references $title $values $grid] $stage \
+                    [sequential::stage_widths $title $done]]
+                puts [sequential::resolution_text $title $list]
+                dict for {group members} [sequential::groups $list] {
+                    set search_job [sequential::search_deck $name $cell $corner [dict get $job header] [dict get $job netlist] \
+                        [dict get $job folder] $group $members]
+                    lappend done $search_job
+                    lappend staged [dict get $search_job deck]
+                }
+                dict set searches $name $corner_name $done
+            }
         }
+        set seconds [dict merge $seconds [ngspice::run $staged [dict get $options --jobs]]]
+        lappend more {*}$staged
     }
-    set seconds [dict merge $seconds [ngspice::run $more [dict get $options --jobs]]]
     foreach deck [concat $decks $more] {
         puts [format "%-60s %6.1f s" $deck [dict get $seconds $deck]]
     }

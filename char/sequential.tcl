@@ -11,8 +11,17 @@ set sequential::bracket_steps 10
 # settled CLK to Q tolerance
 set sequential::settled_error 0.05
 
-# pulse deadline in CLK to Q delays
-set sequential::pulse_late 2.0
+# push-out kept for the clock's history: the high phase before a cycle at
+# both minimum widths moved its CLK to Q by up to 1.7 % of the table
+set sequential::history_share 0.02
+
+# push-out taken by the low width alone and by both widths, D settled. STA
+# checks the widths, setup and hold apart, so setup and hold are searched in
+# a clock at both widths and take the rest.
+set sequential::width_push_out {low 0.025 high 0.05}
+
+# search stages, in order
+set sequential::stages {low high constraints}
 
 # time steps per settling time
 set sequential::steps {delay 200 input 200}
@@ -165,52 +174,100 @@ proc sequential::references {title values grid} {
     return $references
 }
 
-# constraint brackets span the slower CLK to Q and the whole D ramp either
-# side of the edge, because the master can be slower for D falling than Q is
-# for its fall
-proc sequential::searches {grid references} {
+# clock width of an earlier stage, in s
+proc sequential::width_of {widths column kind} {
+    if {![dict exists $widths $column $kind]} {
+        error "no $kind width at clock point $column for the searches that run in it"
+    }
+    return [dict get $widths $column $kind]
+}
+
+# searches of one stage. Constraint brackets span the slower CLK to Q, or the
+# low width where that is longer, and the whole D ramp either side of the
+# edge, because the master can be slower for D falling than Q is for its fall.
+proc sequential::searches {grid references stage {widths {}}} {
     set slews [dict get $grid slews]
     set slowest [dict create]
     foreach clock $sequential::points {
         dict set slowest $clock [expr {max([dict get $references rise $clock delay], [dict get $references fall $clock delay])}]
     }
     set list {}
-    foreach kind {setup hold} {
-        foreach edge {rise fall} {
-            set output [expr {($kind eq "setup") == ($edge eq "rise") ? "rise" : "fall"}]
-            foreach data $sequential::points row [lsearch -all $sequential::points *] {
-                foreach clock $sequential::points column [lsearch -all $sequential::points *] {
-                    set reference [dict get $references $output $clock]
-                    set slower [dict get $slowest $clock]
-                    set span [expr {$slower + [sequential::ramp [lindex $slews $data]]}]
-                    lappend list [sequential::search ${kind}_${edge}_${row}_$column $kind $edge $output \
-                        [lindex $slews $data] [lindex $slews $clock] $clock $row $column $reference $slower [expr {-$span}] $span]
+    switch -- $stage {
+        low - high {
+            foreach edge {rise fall} {
+                foreach clock $sequential::points row [lsearch -all $sequential::points *] {
+                    set reference [dict get $references $edge $clock]
+                    set slew [lindex $slews $clock]
+                    set low [expr {$stage eq "high" ? [sequential::width_of $widths $row low] : ""}]
+                    set widest [expr {[sequential::ramp $slew] + 3 * [dict get $reference delay]}]
+                    lappend list [sequential::search ${stage}_${edge}_$row $stage $edge $edge $slew $slew $clock $row 0 \
+                        $reference [dict get $slowest $clock] 0.0 $widest $low ""]
                 }
             }
         }
-    }
-    foreach kind {high low} {
-        foreach edge {rise fall} {
-            foreach clock $sequential::points row [lsearch -all $sequential::points *] {
-                set reference [dict get $references $edge $clock]
-                set slower [dict get $slowest $clock]
-                set slew [lindex $slews $clock]
-                set widest [expr {[sequential::ramp $slew] + 2 * [dict get $reference delay]}]
-                lappend list [sequential::search ${kind}_${edge}_$row $kind $edge $edge $slew $slew $clock $row 0 \
-                    $reference $slower 0.0 $widest]
+        constraints {
+            foreach kind {setup hold} {
+                foreach edge {rise fall} {
+                    set output [expr {($kind eq "setup") == ($edge eq "rise") ? "rise" : "fall"}]
+                    foreach data $sequential::points row [lsearch -all $sequential::points *] {
+                        foreach clock $sequential::points column [lsearch -all $sequential::points *] {
+                            set reference [dict get $references $output $clock]
+                            set slower [dict get $slowest $clock]
+                            set low [sequential::width_of $widths $column low]
+                            set high [sequential::width_of $widths $column high]
+                            set span [expr {max($slower, $low) + [sequential::ramp [lindex $slews $data]]}]
+                            lappend list [sequential::search ${kind}_${edge}_${row}_$column $kind $edge $output \
+                                [lindex $slews $data] [lindex $slews $clock] $clock $row $column $reference $slower \
+                                [expr {-$span}] $span $low $high]
+                        }
+                    }
+                }
             }
+        }
+        default {
+            error "no search stage $stage"
         }
     }
     return $list
 }
 
-proc sequential::search {tag kind edge output data_slew clock_slew point row column reference slower lower upper} {
+proc sequential::search {tag kind edge output data_slew clock_slew point row column reference slower lower upper low high} {
     set delay [dict get $reference delay]
     set count [sequential::halvings [expr {$upper - $lower}] $delay]
     set last [expr {($upper - $lower) / 2.0 ** $count}]
     return [dict create tag $tag kind $kind edge $edge output $output data_slew $data_slew clock_slew $clock_slew \
         point $point row $row column $column delay $delay slower $slower output_slew [dict get $reference slew] \
-        lower $lower upper $upper halvings $count last $last step [expr {$last / $sequential::bracket_steps}]]
+        lower $lower upper $upper low $low high $high halvings $count last $last step [expr {$last / $sequential::bracket_steps}]]
+}
+
+# widths in s by clock point, the wider of Q rising and falling
+proc sequential::stage_widths {title search_jobs} {
+    set found [sequential::found $title $search_jobs]
+    set widths [dict create]
+    foreach kind {low high} {
+        if {![dict exists $found $kind]} {
+            continue
+        }
+        foreach k [lsearch -all $sequential::points *] {
+            dict set widths $k $kind [expr {1e-9 * [sequential::widest [dict get $found $kind rise $k 0] \
+                [dict get $found $kind fall $k 0]]}]
+        }
+    }
+    return $widths
+}
+
+# least passing values in ns by kind, edge, row and column
+proc sequential::found {title search_jobs} {
+    set found [dict create]
+    foreach search_job $search_jobs {
+        set search_deck [dict get $search_job deck]
+        set values [char::measurements $search_job]
+        foreach search [dict get $search_job searches] {
+            dict set found [dict get $search kind] [dict get $search edge] [dict get $search row] [dict get $search column] \
+                [sequential::bisection_value $title $values $search $search_deck]
+        }
+    }
+    return $found
 }
 
 proc sequential::resolution_text {title searches} {
@@ -343,10 +400,14 @@ proc sequential::search_deck {name cell corner header netlist folder group searc
         lappend lines {*}[sequential::persistent [dict get $search tag]]
     }
 
+    # a cycle at the minimum widths is slower after a longer high phase, so
+    # trials start from one at least as long as any case of the minwidth bench
     set slower [tcl::mathfunc::max {*}[lmap search $searches {dict get $search slower}]]
+    set ramp [tcl::mathfunc::max {*}[lmap search $searches {sequential::ramp [dict get $search data_slew]}]]
+    set history [expr {3 * $slower + 2 * $ramp}]
     set step [tcl::mathfunc::min {*}[lmap search $searches {dict get $search step}]]
     dict for {key levels} $contexts {
-        lappend lines {*}[sequential::context_run $context $levels $key $inner $slower $step]
+        lappend lines {*}[sequential::context_run $context $levels $key $inner $slower $history $step]
     }
 
     # trials
@@ -381,15 +442,12 @@ proc sequential::context_of {search} {
     set rise [expr {[dict get $search edge] eq "rise"}]
     switch [dict get $search kind] {
         setup {
-            return [list [expr {!$rise}] [expr {!$rise}] [expr {!$rise}] none 0]
+            return [list [expr {!$rise}] [expr {!$rise}] [expr {!$rise}] none 1]
         }
         hold {
-            return [list $rise $rise [expr {!$rise}] after 0]
+            return [list $rise $rise [expr {!$rise}] during 1]
         }
-        high {
-            return [list [expr {!$rise}] [expr {!$rise}] $rise after 0]
-        }
-        low {
+        high - low {
             return [list [expr {!$rise}] [expr {!$rise}] $rise during 1]
         }
     }
@@ -407,12 +465,12 @@ proc sequential::context_key {search} {
 }
 
 # context run into context_KEY_NODE vectors
-proc sequential::context_run {context levels key inner slower step} {
+proc sequential::context_run {context levels key inner slower history step} {
     dict with context {}
     lassign $levels stored first last moves high
     set top [char::value $vdd]
     set rising [expr {10 * $step + $fast / 2}]
-    set falling [expr {$rising + 1.5 * $slower}]
+    set falling [expr {$rising + ($high ? $history : 1.5 * $slower)}]
     set moved [dict get [dict create none 0 after [expr {$falling + 0.1 * $slower}] \
         during [expr {($rising + $falling) / 2}]] $moves]
     set snapshot [expr {$high ? $falling : $falling + 2.5 * $slower}]
@@ -624,7 +682,8 @@ proc sequential::level {vdd high} {
     return [char::value [expr {$high ? $vdd : 0.0}]]
 }
 
-# D moves value before the edge (setup) or after it (hold)
+# D moves value before the edge (setup) or after it (hold), in one clock
+# cycle at both widths
 proc sequential::constraint_trial {context search start value} {
     dict with context {}
     set data_ramp [sequential::ramp [dict get $search data_slew]]
@@ -632,14 +691,15 @@ proc sequential::constraint_trial {context search start value} {
     set sign [expr {[dict get $search kind] eq "setup" ? -1 : 1}]
     set first [sequential::level $vdd [expr {[dict get $search edge] ne "rise"}]]
     set last [sequential::level $vdd [expr {[dict get $search edge] eq "rise"}]]
+    set low [dict get $search low]
     set lines [list "let edge = [char::value $start] + [sequential::larger "[char::value [expr {$data_ramp / 2}]] - $sign * $value" \
-        [char::value [expr {$clock_ramp / 2}]]]"]
+        [char::value [expr {$low + $clock_ramp / 2}]]]"]
     lappend lines "let data_start = edge + $sign * $value - [char::value [expr {$data_ramp / 2}]]"
     lappend lines "let data_stop = data_start + [char::value $data_ramp]"
     lappend lines "alter @v$data\[dc\] = $first"
     lappend lines "alter @v$data\[pwl\] = \[ 0 $first \$&data_start $first \$&data_stop $last 1 $last \]"
-    lappend lines {*}[sequential::clock_edge $vdd $clock $clock_ramp]
-    set wait "[char::value [expr {1 + $sequential::push_out}]] * settled_[dict get $search tag]"
+    lappend lines {*}[sequential::clock_cycle $vdd $clock $clock_ramp $low [dict get $search high]]
+    set wait [char::value [expr {(1 + $sequential::push_out - $sequential::history_share) * [dict get $search delay]}]]
     lappend lines "let deadline = edge + $wait"
     lappend lines "let finish = [sequential::larger "deadline + [char::value [expr {2 * [dict get $search output_slew]}]]" \
         "data_stop + $wait"]"
@@ -671,6 +731,48 @@ proc sequential::clock_edge {vdd clock ramp} {
     return $lines
 }
 
+# one cycle at both widths around vector edge, from a high clock
+proc sequential::clock_cycle {vdd clock ramp low high} {
+    set points [sequential::ramps 1 [list [list [expr {-$low}] $ramp 0] [list 0.0 $ramp 1] [list $high $ramp 0]]]
+    set lines {}
+    set pwl "0 [char::value $vdd]"
+    set k 0
+    foreach {time level} $points {
+        lappend lines "let clock_$k = edge + [char::value $time]"
+        append pwl " \$&clock_$k [char::value [expr {$level * $vdd}]]"
+        incr k
+    }
+    append pwl " 1 0"
+    lappend lines "alter @v$clock\[dc\] = [char::value $vdd]" "alter @v$clock\[pwl\] = \[ $pwl \]"
+    lappend lines "alter @v${clock}_back\[pwl\] = \[ 0 0 1 0 \]"
+    return $lines
+}
+
+# a sum of straight ramps {50 % time, ramp, next level} as time and level
+# pairs, so that a pulse narrower than its ramp stops short of the rail
+proc sequential::ramps {level edges} {
+    set steps {}
+    set times {}
+    set previous $level
+    foreach edge $edges {
+        lassign $edge middle ramp next
+        set begin [expr {$middle - $ramp / 2.0}]
+        lappend steps [list $begin $ramp [expr {$next - $previous}]]
+        lappend times $begin [expr {$begin + $ramp}]
+        set previous $next
+    }
+    set points {}
+    foreach time [lsort -real -unique $times] {
+        set value $level
+        foreach step $steps {
+            lassign $step begin ramp change
+            set value [expr {$value + $change * min(1.0, max(0.0, ($time - $begin) / $ramp))}]
+        }
+        lappend points $time $value
+    }
+    return $points
+}
+
 proc sequential::trial_end {search out vdd level} {
     set step [char::value [dict get $search step]]
     set lines [list "let stop = finish + $step" "tran $step \$&stop 0 $step"]
@@ -680,27 +782,34 @@ proc sequential::trial_end {search out vdd level} {
 }
 
 # a pulse of the tried width at 50 %, the sum of two ramps at the table's
-# slew, so that one narrower than its ramp stops short of the rail. A low
-# pulse starts from the high clock of its context.
+# slew, so that one narrower than its ramp stops short of the rail. Both start
+# from the high clock of their context, and a high pulse follows a low phase
+# of the low width.
 proc sequential::pulse_trial {context search start value} {
     dict with context {}
     set ramp [sequential::ramp [dict get $search clock_slew]]
     set new [sequential::level $vdd [expr {[dict get $search edge] eq "rise"}]]
     set top [char::value $vdd]
     set delay [dict get $search delay]
-    set wait [char::value [expr {$sequential::pulse_late * $delay}]]
+    set wait [char::value [expr {(1 + [dict get $sequential::width_push_out [dict get $search kind]]) * $delay}]]
     set tail [char::value [expr {2 * [dict get $search output_slew]}]]
     set first [expr {$start + $ramp / 2}]
     set lines [list "alter @v$data\[dc\] = $new" "alter @v$data\[pwl\] = \[ 0 $new 1 $new \]"]
-    lappend lines "let back_start = [char::value [expr {$first - $ramp / 2}]] + $value"
-    lappend lines "let back_stop = back_start + [char::value $ramp]"
     if {[dict get $search kind] eq "high"} {
-        lappend lines "alter @v$clock\[dc\] = 0" "alter @v$clock\[pwl\] = \[ 0 0 [char::value [expr {$first - $ramp / 2}]] 0\
-            [char::value [expr {$first + $ramp / 2}]] $top 1 $top \]"
+        set edge [expr {$first + [dict get $search low]}]
+        set points [list 0 $top]
+        foreach {time level} [sequential::ramps 1 [list [list $first $ramp 0] [list $edge $ramp 1]]] {
+            lappend points [char::value $time] [char::value [expr {$level * $vdd}]]
+        }
+        lappend lines "alter @v$clock\[dc\] = $top" "alter @v$clock\[pwl\] = \[ $points 1 $top \]"
+        lappend lines "let back_start = [char::value [expr {$edge - $ramp / 2}]] + $value"
+        lappend lines "let back_stop = back_start + [char::value $ramp]"
         lappend lines "alter @v${clock}_back\[pwl\] = \[ 0 0 \$&back_start 0 \$&back_stop -$top 1 -$top \]"
-        lappend lines "let deadline = [char::value $first] + $wait"
+        lappend lines "let deadline = [char::value $edge] + $wait"
         lappend lines "let finish = [sequential::larger deadline "back_stop + [char::value $delay]"] + $tail"
     } else {
+        lappend lines "let back_start = [char::value [expr {$first - $ramp / 2}]] + $value"
+        lappend lines "let back_stop = back_start + [char::value $ramp]"
         lappend lines "alter @v$clock\[dc\] = $top" "alter @v$clock\[pwl\] = \[ 0 $top [char::value [expr {$first - $ramp / 2}]] $top\
             [char::value [expr {$first + $ramp / 2}]] 0 1 0 \]"
         lappend lines "alter @v${clock}_back\[pwl\] = \[ 0 0 \$&back_start 0 \$&back_stop $top 1 $top \]"
@@ -873,15 +982,7 @@ proc sequential::figures {name cell corner job searches} {
     dict set inputs [dict get $pins clock] clock 1
 
     # constraints and pulse widths
-    set found [dict create]
-    foreach search_job $searches {
-        set search_deck [dict get $search_job deck]
-        set found_values [char::measurements $search_job]
-        foreach search [dict get $search_job searches] {
-            dict set found [dict get $search kind] [dict get $search edge] [dict get $search row] [dict get $search column] \
-                [sequential::bisection_value $title $found_values $search $search_deck]
-        }
-    }
+    set found [sequential::found $title $searches]
     set constraints {}
     foreach kind {setup hold} {
         set group [dict create type ${kind}_rising related [dict get $pins clock] index1 $index index2 $index]

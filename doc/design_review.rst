@@ -267,3 +267,8 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - low
      - The test's reader refuses a value that is not a number, a level other than 0 or 1 and an odd count of numbers.
      - tests/test_char_seq_capture.tcl, whose garbled-waveform case now stops in the reader and is no longer a miss.
+   * - R48
+     - A clock at both Liberty minimum widths lost D at its setup time, as the widths were searched with D settled.
+     - high
+     - Widths first, then setup and hold in a clock at both.
+     - bench minwidth_dfc2_1.

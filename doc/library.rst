@@ -211,13 +211,17 @@ Each arc is simulated in every state of the other inputs that leaves the output 
 
 Y of zdg_clkinv_1 is three-state (``three_state : "!CLK"``). Its capacitance is measured with CLK low, as charge over swing with Y driven from outside. The enable arcs start with Y held at the rail opposite to the one it will reach, and the disable arcs end at the output 10 % of VDD off the rail that it leaves, with a pull resistor of 1 GΩ (tt) or 100 GΩ (ss) to the other rail. The disable delay is therefore set by the pull and grows with the load, and at the slowest slew and lightest load it is slightly negative (Y starts to move before CLK reaches 50 %). The sign-off does not re-simulate the disable arc, so tests/test_char_tristate.tcl compares it at one point with a plain transient deck of its own.
 
-zdg_dfc2_1 is written as an ``ff`` group with ``clocked_on : "CLK"`` and ``next_state : "D"``, and its characterisation is in char/sequential.tcl. One ngspice process for each corner runs the CLK to Q tables (7 by 7 delay, slew and energy tables on the same axes as the other arcs), leakage in all eight states of CLK, D and Q and the input runs. Six more processes for each corner then search setup and hold of D rising and falling and the minimum widths of CLK high and low. These and the input energies have 3 by 3 or 3-point tables over the D and CLK slews (2, 55 and 1500 ns at tt, 100 ns, 3.5 us and 150 us at ss), with the middle load of 4 fF on Q.
+zdg_dfc2_1 is written as an ``ff`` group with ``clocked_on : "CLK"`` and ``next_state : "D"``, and its characterisation is in char/sequential.tcl. One ngspice process for each corner runs the CLK to Q tables (7 by 7 delay, slew and energy tables on the same axes as the other arcs), leakage in all eight states of CLK, D and Q and the input runs. Six more processes for each corner then search, in three stages, the minimum width of CLK low, the minimum width of CLK high, and setup and hold of D rising and falling. These and the input energies have 3 by 3 or 3-point tables over the D and CLK slews (2, 55 and 1500 ns at tt, 100 ns, 3.5 us and 150 us at ss), with the middle load of 4 fF on Q.
 
-Setup and hold follow the push-out rule. At each table point the constraint is the time from D to CLK, both at 50 %, at which CLK to Q has grown 10 % over its value with D long settled, and the CLK to Q tables keep the settled value. A trial passes when Q crosses 50 % towards the new level within 1.1 times the settled CLK to Q, stays past 50 % and ends within 10 % of the rail. Each search measures the settled CLK to Q at its own time step first, and stops the run if that differs from the table by more than 5 %.
+Setup and hold follow the push-out rule. A clock that meets both minimum widths, with D that meets setup and hold, must store D with CLK to Q at most 10 % over its table, because OpenSTA checks setup, hold and each pulse width on its own. At each table point the constraint is therefore the time from D to CLK, both at 50 %, at which CLK to Q reaches 1.08 times its table value in a clock that is low for exactly the minimum low width before the edge and high for exactly the minimum high width after it. The other 2 % is kept for the history of the clock, below. A trial passes when Q crosses 50 % towards the new level within that time, stays past 50 % and ends within 10 % of the rail. Each search also measures CLK to Q with D long settled at its own time step, and stops the run if that differs from the table by more than 5 %.
 
-Every constraint holds for a flop that is being clocked. The node between the stacked pMOS of each clocked inverter keeps the level of the last clock phase in which its inverter was enabled for far longer than a clock period, so a flop started from the operating point alone carries other charge into the race. In plain transients of the extracted cell at tt, run on 2026-12-20 and not committed, D falling 865 ns before CLK with 55 ns slews gave a CLK to Q of 961 ns from the operating point and 1006 ns after a clock pulse 1.74 us wide and 5 us of low clock. Each search deck therefore first takes the flop through its context once: Q held at its level, a clock pulse of fast edges 1.5 times the longest settled CLK to Q of the tables at the middle load (3.09 us at tt, 305 us at ss), and CLK low for 2.5 times that delay. Every trial then starts from the operating point with each node of the cell held at its level at the end of the context by a 1 mS source, released before the first edge. A shorter low phase before the edge lengthens CLK to Q further (1098 ns in the same case with CLK low for 1.58 us), so a clock whose low phase is under about twice CLK to Q needs margin beyond these tables.
+The bench minwidth_dfc2_1 (benches/minwidth.tcl) checks this on the extracted cell at both corners against the committed Liberty. For every pair of table slews and each D edge it stores the old level with a first clock edge, holds CLK high for three times the slower CLK to Q plus twice the D ramp, and then runs one low and one high phase at the Liberty's minimum widths. D moves at its setup time before the rising edge, or it moves to the new level in the middle of the long phase and back at its hold time after the edge. Q is loaded with 4 fF and both inputs are straight ramps from ideal sources. The bench prints the count of cases that do not store D (``lost``, which must be 0) and the greatest CLK to Q over the Liberty's (``delay_ratio``, at most 1.1).
 
-Each search is resolved by count. The bracket of a constraint spans the slower of the two settled CLK to Q delays at that clock slew, plus the whole D ramp, on either side of the clock edge. The slower delay is taken because the master can take longer for a falling D than Q takes to fall (at 2 ns slews at tt, setup of D falling is 899 ns against a falling CLK to Q of 844 ns). Both ends are tried first and must straddle the boundary, or the run stops. The bracket is then halved a number of times fixed before the search starts, the least that brings it under 1 % of the CLK to Q against which the push-out is measured. Every trial of the search has a maximum time step of a tenth of that last bracket, and the passing end is kept. The resolution below comes from the run of ``make lib`` on 2026-12-20 whose Liberty is committed.
+Every constraint holds for a flop that is being clocked. The node between the stacked pMOS of each clocked inverter keeps the level of the last clock phase in which its inverter was enabled for far longer than a clock period, so a flop started from the operating point alone carries other charge into the race. In plain transients of the extracted cell at tt, run on 2026-12-20 and not committed, D falling 865 ns before CLK with 55 ns slews gave a CLK to Q of 961 ns from the operating point and 1006 ns after a clock pulse 1.74 us wide and 5 us of low clock. Each search deck therefore first takes the flop through its context once, with Q held at its level and a clock pulse of fast edges. For the settled CLK to Q, the pulse lasts 1.5 times the longest settled CLK to Q of the tables at the middle load (3.09 us at tt, 305 us at ss), and CLK then stays low for 2.5 times that delay. Every width and constraint trial starts with CLK high, and its context pulse lasts three times the slowest CLK to Q of its deck plus twice its slowest D ramp (11.17 us at tt and 1.110 ms at ss for the constraint decks). Every trial then starts from the operating point with each node of the cell held at its level at the end of the context by a 1 mS source, released before the first edge.
+
+A cycle at the minimum widths also depends on how long CLK was high before it. In runs on 2026-12-20, not committed, of the cases of that bench with a Liberty searched to 1.1 times the settled CLK to Q, a high phase of 4 to 40 us at tt and 0.4 to 4 ms at ss moved CLK to Q at the Liberty's setup or hold by up to 1.7 % of its table value, and the searches ended up to 1.1 % under the bench. The hold of D rising at 1500 ns D and 55 ns CLK slews at tt came out 1024.8, 1041.3, 1074.3 and 1090.9 ns after high phases of 1.74, 5.8, 23.2 and 46.4 us. The tables therefore hold within 10 % for a clock whose high phase before a minimum low phase is no longer than the context's, and a longer one may need margin beyond them.
+
+Each search is resolved by count. The bracket of a constraint spans the slower of the two settled CLK to Q delays at that clock slew, or the minimum low width where that is longer, plus the whole D ramp, on either side of the clock edge. The slower delay is taken because the master can take longer for a falling D than Q takes to fall (at 2 ns slews at tt, setup of D falling is 988.6 ns against a falling CLK to Q of 843.5 ns). Both ends are tried first and must straddle the boundary, or the run stops. The bracket is then halved a number of times fixed before the search starts, the least that brings it under 1 % of the CLK to Q against which the push-out is measured. Every trial of the search has a maximum time step of a tenth of that last bracket, and the passing end is kept. The resolution below comes from the run of ``make lib`` on 2026-12-20 whose Liberty is committed.
 
 .. list-table::
    :header-rows: 1
@@ -228,16 +232,16 @@ Each search is resolved by count. The bracket of a constraint spans the slower o
      - time step
    * - tt_027C_0v50
      - 8 to 10
-     - 0.50 to 0.95 %
-     - 0.44 to 1.78 ns
+     - 0.556 to 0.996 %
+     - 0.49 to 2.05 ns
    * - ss_n40C_0v50
-     - 8 to 10
-     - 0.50 to 0.995 %
-     - 46 to 177 ns
+     - 9 to 10
+     - 0.51 to 0.94 %
+     - 54 to 168 ns
 
-Pulse widths are searched the same way, from no pulse to the ramp plus twice CLK to Q, with the same count and time step rule. Both edges keep the table's slew and the pulse is the sum of the two ramps, so a pulse narrower than its ramp stops short of the rail, as the sign-off's own trial does. The width is measured at 50 %. A high pulse passes when it carries the new level to Q, and a low pulse when it takes the new level into the master before CLK rises again. In both, Q must cross 50 % within twice the table's CLK to Q of the last clock edge. No point ends on a bound, because the narrowest pulse tried has no width and fails at every point, and a search whose narrowest pulse passes stops the run.
+The minimum widths are searched the same way and before setup and hold, from no pulse to the ramp plus three times CLK to Q, with the same count and time step rule. Every clock edge keeps the table's slew and the clock is a sum of ramps, so a pulse narrower than its ramp stops short of the rail, as the sign-off's own trial does. Widths are measured at 50 %, and D is at its new level from long before CLK falls. The low width comes first. CLK falls, rises after the tried width and stays high, and the trial passes when Q crosses 50 % within 1.025 times the table's CLK to Q of the rising edge, stays past it and ends within 10 % of the rail. The high width follows in a clock that is low for the low width just found (the wider of Q rising and falling) before the tried high pulse, and passes within 1.05 times. Setup and hold take the rest of the 10 %. CLK to Q rises steeply as a phase nears the width that only captures, so the share that the widths take moves them little. At tt with 55 ns slews and D settled, low phases of 1.2 and 1.3 times the 1343.3 ns that such a capture search gave pushed CLK to Q out by 24 % and 0.6 % (plain transients, run on 2026-12-20 and not committed). No point ends on a bound, because the narrowest pulse tried has no width and fails at every point, and a search whose narrowest pulse passes stops the run.
 
-The capture boundary (the latest D that is still stored, whatever the delay) and the push-out constraint differ most for a falling D, whose X rises through the stacked pMOS of the master clocked inverter, so that CLK to Q grows gradually. The boundary figures below come from the same search decks, with the context of the committed run, run on 2026-12-20 with the deadline at four times the settled CLK to Q at the middle point of each corner (55 ns or 3.5 us slews, 4 fF). The push-out figures are those of the committed Liberty. At ss the hold of a rising D reaches its boundary within one last bracket (0.94 us) of the push-out, so both searches end on the same value.
+The capture boundary (the latest D that is still stored, whatever the delay) and the push-out constraint differ most for a falling D, whose X rises through the stacked pMOS of the master clocked inverter, so that CLK to Q grows gradually. The boundary figures below come from the same search decks, in the same clock at both minimum widths, run on 2026-12-20 with the deadline at four times the table's CLK to Q at the middle point of each corner (55 ns or 3.5 us slews, 4 fF). The push-out figures are those of the committed Liberty. At ss the hold of a rising D reaches its boundary within one last bracket (0.77 us) of the push-out, so both searches end on the same value. At tt the push-out hold of a rising D is exactly zero, the middle of its bracket and the first value tried, because the push-out lies less than one last bracket below it.
 
 .. list-table::
    :header-rows: 1
@@ -248,25 +252,25 @@ The capture boundary (the latest D that is still stored, whatever the delay) and
      - ss boundary
      - ss push-out
    * - setup, D rising
-     - 117.3 ns
-     - 185.8 ns
-     - 7.53 us
-     - 15.06 us
+     - 150.0 ns
+     - 200.0 ns
+     - 10.81 us
+     - 14.67 us
    * - setup, D falling
-     - 459.6 ns
-     - 889.8 ns
-     - 64.96 us
-     - 103.6 us
+     - 864.1 ns
+     - 971.3 ns
+     - 101.9 us
+     - 110.4 us
    * - hold, D rising
-     - −97.8 ns
-     - −83.1 ns
-     - −2.82 us
-     - −2.82 us
+     - −21.4 ns
+     - 0 ns
+     - −1.54 us
+     - −1.54 us
    * - hold, D falling
-     - −332.5 ns
-     - −244.5 ns
-     - −48.95 us
-     - −41.42 us
+     - −278.5 ns
+     - −214.3 ns
+     - −44.77 us
+     - −38.59 us
 
 Leakage is given in all eight states of CLK, D and Q, each reached by a transient that clocks Q in and then held quiet. The Verilog model stores D at the rising edge of CLK. It has one ``$setuphold`` for each D edge, because IEEE 1364 allows a negative limit only there, and ``$width`` for each CLK level. Its limits are the first entries of the slow corner's tables, like its delays.
 
@@ -342,7 +346,7 @@ The figures of the two tiled cells below were read from the committed lib/ files
      - 5.72 fF
      - 5.45 fF
 
-The flip-flop figures below were read from the lib/ files and the sign-off report of commit 9255f08, except setup, hold and the minimum widths, which come from the committed lib/ files of the push-out rule. Liberty entries are at the middle of each table (55 ns slews and 4 fF at tt, 3.5 us and 4 fF at ss), and the bench figures come from flop_dfc2_1, which drives D and CLK through two zdg_inv_1 each and loads Q with one.
+The flip-flop figures below were read from the lib/ files and the sign-off report of commit 9255f08, except setup, hold and the minimum widths, which come from the committed lib/ files, and the minwidth_dfc2_1 figures, which come from the sign-off run of 2026-12-20 on them. Liberty entries are at the middle of each table (55 ns slews and 4 fF at tt, 3.5 us and 4 fF at ss), and the bench figures come from flop_dfc2_1, which drives D and CLK through two zdg_inv_1 each and loads Q with one.
 
 .. list-table::
    :header-rows: 1
@@ -360,14 +364,17 @@ The flip-flop figures below were read from the lib/ files and the sign-off repor
      - 296 ns, 116 ns
      - 33.1 us, 10.5 us
    * - setup, D rising and falling (Liberty)
-     - 185.8 ns, 889.8 ns
-     - 15.06 us, 103.6 us
+     - 200.0 ns, 971.3 ns
+     - 14.67 us, 110.4 us
    * - hold, D rising and falling (Liberty)
-     - −83.1 ns, −244.5 ns
-     - −2.82 us, −41.42 us
+     - 0 ns, −214.3 ns
+     - −1.54 us, −38.59 us
    * - minimum width of CLK high and low (Liberty)
-     - 585.0 ns, 1343.3 ns
-     - 68.6 us, 156.2 us
+     - 713.8 ns, 1736.6 ns
+     - 80.33 us, 191.8 us
+   * - greatest CLK to Q over its table, CLK at both minimum widths and D at its setup or hold, every slew pair (minwidth_dfc2_1, limit 1.1)
+     - 1.0839
+     - 1.0907
    * - capacitance of CLK and D
      - 2.85 fF, 2.65 fF
      - 2.73 fF, 2.52 fF
@@ -381,7 +388,7 @@ The flip-flop figures below were read from the lib/ files and the sign-off repor
      - 0.902, 0.902, 0.990, 0.990 pW
      - 1.52e-4, 1.52e-4, 1.44e-4, 1.43e-4 pW
 
-The two setup figures measure different things. The thesis figure is the delay of the master latch, from D at 80 % until X has moved 80 % of the way to its new level, with CLK far away. The Liberty setup is how late D (at 50 %) may arrive before CLK (at 50 %) while CLK to Q grows by no more than 10 %. The master closes only after CLK has passed the clock inverter and the clock buffer, so the capture boundary lies below the thesis figure (117.3 against 124.0 ns at tt for a rising D), while the push-out that a timing run needs lies above it, 1.50 times for a rising D and 1.21 times for a falling D at tt, and 2.07 and 1.21 times at ss. The falling D is the slow case in both, because X then rises through the stacked pMOS of the master clocked inverter.
+The two setup figures measure different things. The thesis figure is the delay of the master latch, from D at 80 % until X has moved 80 % of the way to its new level, with CLK far away. The Liberty setup is how late D (at 50 %) may arrive before CLK (at 50 %) in a clock at both minimum widths while CLK to Q stays within 8 % of its table. It is 1.61 times the thesis figure for a rising D and 1.32 times for a falling D at tt, and 2.01 and 1.29 times at ss. The falling D is the slow case in both, because X then rises through the stacked pMOS of the master clocked inverter.
 
 With Q equal to D, static power does not depend on CLK. Each clocked inverter of a latch has a twin with the same input (the master and its keeper both read a low when D is low, and so do the slave and its keeper), and CLK only swaps which twin is enabled, while the clock inverter and the clock buffer swap their output levels. The bench's static power agrees with the Liberty leakage of the same state within 0.01 % at tt (0.902423 against 0.902426 pW for DL CL) and 0.2 % at ss, and tests/test_flop_second.tcl checks all four states at tt. The other four Liberty states, with Q opposite to D, reach 1.12 pW at tt.
 

@@ -13,11 +13,6 @@ set sequential::points {0}
 set cell [cells::get zdg_dfc2_1]
 set job [sequential::deck zdg_dfc2_1 $cell $corner "* no models" [file join $cases char_seq_ideal.spice] $scratch]
 set references [dict create rise {0 {delay 1e-06 slew 2e-07}} fall {0 {delay 1e-06 slew 2e-07}}]
-set searches {}
-dict for {group members} [sequential::groups [sequential::searches [char::grid $corner] $references]] {
-    lappend searches [sequential::search_deck zdg_dfc2_1 $cell $corner "* no models" [file join $cases char_seq_ideal.spice] \
-        $scratch $group $members]
-}
 
 # every measurement at a plain value; a change replaces one
 proc baseline {name} {
@@ -32,9 +27,8 @@ proc baseline {name} {
     error "no value for $name"
 }
 
-proc figures_with {changes} {
-    global job cell corner searches
-    foreach each [concat [list $job] $searches] {
+proc write_logs {jobs changes} {
+    foreach each $jobs {
         set lines {}
         foreach name [dict get $each names] {
             set value [expr {[dict exists $changes $name] ? [dict get $changes $name] : [baseline $name]}]
@@ -46,8 +40,27 @@ proc figures_with {changes} {
         puts $channel [join $lines \n]
         close $channel
     }
+}
+
+proc figures_with {changes} {
+    global job cell corner searches
+    write_logs [concat [list $job] $searches] $changes
     return [sequential::figures zdg_dfc2_1 $cell $corner $job $searches]
 }
+
+# search decks stage by stage, each on the widths of the logs before it
+set searches {}
+set stage_widths {}
+foreach stage $sequential::stages {
+    set widths [sequential::stage_widths test $searches]
+    lappend stage_widths $widths
+    dict for {group members} [sequential::groups [sequential::searches [char::grid $corner] $references $stage $widths]] {
+        lappend searches [sequential::search_deck zdg_dfc2_1 $cell $corner "* no models" [file join $cases char_seq_ideal.spice] \
+            $scratch $group $members]
+    }
+    write_logs $searches {}
+}
+set width_searches [lrange $searches 0 1]
 
 try {
     set figures [figures_with {}]
@@ -94,7 +107,31 @@ try {
         lindex [dict get [figures_with {high_low_rise_0 4e-07 high_low_fall_0 5e-07}] inputs CLK widths low] 0
     } 500.0 1e-9
 
-    # bracket ends
+    # widths of each stage from the ones before it, in s
+    check "no widths for the low stage" {lindex $stage_widths 0} {}
+    check "only the low width for the high stage" {dict keys [dict get [lindex $stage_widths 1] 0]} low
+    near "low width for the high stage" {dict get [lindex $stage_widths 1] 0 low} 1e-7 1e-9
+    near "high width for the constraints" {dict get [lindex $stage_widths 2] 0 high} 1e-7 1e-9
+    check "high searches in a clock at the low width" {
+        lmap search [dict get [lindex $searches 1] searches] {expr {[dict get $search low] == [dict get [lindex $stage_widths 1] 0 low]}}
+    } {1 1}
+
+    # the wider of Q rising and falling, in both orders
+    write_logs $width_searches {high_low_rise_0 4e-07 high_low_fall_0 5e-07 high_high_rise_0 3e-07 high_high_fall_0 2e-07}
+    set widths [sequential::stage_widths test $width_searches]
+    near "low width, wider for a falling Q" {dict get $widths 0 low} 5e-7 1e-9
+    near "high width, wider for a rising Q" {dict get $widths 0 high} 3e-7 1e-9
+    write_logs $width_searches {high_low_rise_0 5e-07 high_low_fall_0 4e-07 high_high_rise_0 2e-07 high_high_fall_0 3e-07}
+    set widths [sequential::stage_widths test $width_searches]
+    near "low width, wider for a rising Q" {dict get $widths 0 low} 5e-7 1e-9
+    near "high width, wider for a falling Q" {dict get $widths 0 high} 3e-7 1e-9
+    fails "width search failing at its widest" {
+        write_logs $width_searches {upper_high_fall_0 0}
+        sequential::stage_widths test $width_searches
+    } "test: high of CLK for Q fall, * fails at *"
+
+    # bracket ends; the low width is under CLK to Q, so constraints span
+    # CLK to Q and the D ramp, 1091.7 ns, either side
     fails "setup failing at its passing end" {figures_with {upper_setup_fall_0_0 0}} \
         "zdg_dfc2_1 at tt_027C_0v50: setup of D fall, data slew 55 ns and clock slew 55 ns, fails at * ns, the passing end*"
     fails "hold passing at its failing end" {figures_with {lower_hold_rise_0_0 1}} \

@@ -33,16 +33,13 @@ proc ramp_elapsed {share tau ramp} {
     return $low
 }
 
-# Constraint in s of the stand-in of char_seq_curve_*.spice at which CLK to
-# Q grows by the push-out. The regeneration from |x0| to 0.9 takes
+# Constraint in s of the stand-in of char_seq_curve_*.spice at which its
+# regeneration takes push s. The regeneration from |x0| to 0.9 takes
 # tau/2 ln(0.81 (1 - x0^2) / (0.19 x0^2)), which sets the x0 of the
 # push-out, and the master's RC response to the D ramp gives the time.
-proc stand_in_answer {kind edge scale ramp} {
+proc stand_in_answer {kind edge scale ramp push} {
     set master [dict create rise [expr {100e-9 * $scale}] fall [expr {200e-9 * $scale}]]
-    set delay [dict create rise [expr {0.5e-6 * $scale}] fall [expr {0.3e-6 * $scale}]]
     set regen [expr {150e-9 * $scale}]
-    set output [expr {($kind eq "setup") == ($edge eq "rise") ? "rise" : "fall"}]
-    set push [expr {$sequential::push_out * [dict get $delay $output]}]
     set ratio [expr {exp(2 * $push / $regen) * 0.19 / 0.81}]
     set x0 [expr {1 / sqrt(1 + $ratio)}]
     if {$kind eq "setup"} {
@@ -51,7 +48,9 @@ proc stand_in_answer {kind edge scale ramp} {
     return [expr {$ramp / 2 - [ramp_elapsed [expr {(1 - $x0) / 2}] [dict get $master $edge] $ramp]}]
 }
 
-# constraint searches at one point
+# Constraint searches at one point, in a clock low for 3 and high for 2
+# slower CLK to Q: long enough that the master has followed D before the
+# edge and Q has passed its deadline before CLK falls again.
 proc point_searches {corner slew header path folder} {
     dict set ::char::grids [dict get $corner name] slews [list $slew]
     dict set ::char::grids [dict get $corner name] loads {4}
@@ -59,9 +58,10 @@ proc point_searches {corner slew header path folder} {
     ngspice::run [list [dict get $job deck]] 1
     set values [ngspice::measurements [file rootname [dict get $job deck]].log [dict get $job names]]
     set grid [char::grid $corner]
-    set chosen [lmap search [sequential::searches $grid [sequential::references test $values $grid]] {
-        expr {[dict get $search kind] in {setup hold} ? $search : [continue]}
-    }]
+    set references [sequential::references test $values $grid]
+    set slower [expr {max([dict get $references rise 0 delay], [dict get $references fall 0 delay])}]
+    set widths [dict create 0 [dict create low [expr {3 * $slower}] high [expr {2 * $slower}]]]
+    set chosen [sequential::searches $grid $references constraints $widths]
     set jobs {}
     dict for {group members} [sequential::groups $chosen] {
         lappend jobs [sequential::search_deck zdg_dfc2_1 $::cell $corner $header $path $folder $group $members]
@@ -82,13 +82,15 @@ proc found {jobs} {
     return $result
 }
 
-# stand-ins at tt-like and ss-like time scales
+# Stand-ins at tt-like and ss-like time scales, integrated by gear. Under
+# the trapezoidal rule their stiff sources put CLK to Q 1 % long and one
+# constraint over a last bracket above its answer.
 set saved [list $char::grids $sequential::points]
 set sequential::points {0}
 set stand_in [dict create]
 try {
     foreach scale {tt ss} corner_name {tt_027C_0v50 ss_n40C_0v50} slew {55 3500} factor {1 100} {
-        set jobs [point_searches [corner_named $corner_name] $slew "* behavioural stand-in" \
+        set jobs [point_searches [corner_named $corner_name] $slew "* behavioural stand-in\n.options method=gear" \
             [file join $cases char_seq_curve_$scale.spice] [file join $scratch stand_in_$scale]]
         ngspice::run [lmap job $jobs {dict get $job deck}] 2
         dict set stand_in $scale [list [found $jobs] $factor [sequential::ramp $slew]]
@@ -97,13 +99,17 @@ try {
     lassign $saved char::grids sequential::points
 }
 
-# the passing end lies within one last bracket above the answer
+# The passing end lies within one last bracket above the answer. The
+# deadline is the table's CLK to Q and the push-out less the history's
+# share, and the stand-in's own CLK to Q is the settled one: the rest is
+# the time that regeneration may take.
 dict for {scale entry} $stand_in {
     lassign $entry results factor ramp
     foreach name {setup_rise setup_fall hold_rise hold_fall} {
         lassign [split $name _] kind edge
         lassign [dict get $results $name] value last delay settled
-        set answer [stand_in_answer $kind $edge $factor $ramp]
+        set push [expr {(1 + $sequential::push_out - $sequential::history_share) * $delay - $settled}]
+        set answer [stand_in_answer $kind $edge $factor $ramp $push]
         check "stand-in $scale $name [format %.4g [expr {$answer * 1e9}]] ns within one last bracket" {
             expr {$value >= $answer - 0.05 * $last && $value <= $answer + $last}
         } 1

@@ -38,10 +38,10 @@ module zdg_dfc2_1 (
 
     specify
         (posedge CLK => (Q +: D)) = (101229.000, 88643.200);
-        $setuphold(posedge CLK, posedge D, 14018.200, -2628.420);
-        $setuphold(posedge CLK, negedge D, 104261.000, -41178.600);
-        $width(posedge CLK, 67624.200);
-        $width(negedge CLK, 156831.000);
+        $setuphold(posedge CLK, posedge D, 14304.200, -2258.550);
+        $setuphold(posedge CLK, negedge D, 109916.000, -39148.300);
+        $width(posedge CLK, 79830.100);
+        $width(negedge CLK, 192563.000);
     endspecify
 endmodule
 `endcelldefine
