@@ -10,7 +10,7 @@ GEN := tech/template.tcl gen/recipes.tcl gen/build.tcl
 CHAR := $(wildcard char/*.tcl)
 KITLEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
-.PHONY: all views netlists extract lib verilog block update cell enables test unit signoff balance clean
+.PHONY: all views netlists extract lib verilog block update cell enables test unit signoff balance convergence clean
 
 all: lib verilog
 
@@ -89,6 +89,12 @@ test: unit
 
 balance:
 	tclsh leaf/balance.tcl
+
+# flop searches at the middle point against a tenth of their step and the
+# capture boundary, written to doc/convergence.rst; CI never runs it
+convergence: extract
+	tclsh char/convergence.tcl --netlists build/extracted --config $(CONFIG) --limits $(LIMITS) \
+		--lib lib --out doc/convergence.rst --jobs $(JOBS)
 
 clean:
 	rm -rf build

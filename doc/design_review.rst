@@ -201,7 +201,7 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - The bisection step and the time step followed the settle time. At the ss middle point the time step was 547 ns and setup of D rising was 4.19 us, while the same deck at a 40 times smaller step gave 7.47 us.
      - high
      - Brackets from the slower settled CLK to Q plus the whole D ramp, a count of halvings fixed before each search that brings the last bracket under 1 % of CLK to Q, and a time step of a tenth of the last bracket. The capture boundary rerun this way at the ss middle point is 7.53 us.
-     - tests/test_char_seq_pushout.tcl, the ss middle point against a rerun at a tenth of the step and stand-ins with known curves at tt-like and ss-like time scales. tests/test_char_seq_search.tcl.
+     - ``make convergence`` (doc/convergence.rst), the ss middle point against a rerun at a tenth of the step. tests/test_char_seq_pushout.tcl, stand-ins with known curves at tt-like and ss-like time scales. tests/test_char_seq_search.tcl.
    * - R39
      - Where the narrowest pulse tried (1.01 times the ramp) passed, that bound was written as the minimum width (2525 ns at tt and 252.5 us at ss at the slowest CLK slew), and the stand-in test expected every pulse at the bound.
      - medium
@@ -241,7 +241,7 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - The last bracket is not the accuracy. The ss error was about six time steps, and a bracket sized from CLK to Q alone misses setup of D falling at 164 us and hold of D falling at −145 us at a 150 us D slew.
      - medium
      - Brackets from CLK to Q plus the whole D ramp (the slower CLK to Q, see R38), a fixed count of halvings to under 1 % of CLK to Q, and a time step of at most a tenth of the last bracket. Reruns are compared within one last bracket plus 1 % of CLK to Q.
-     - tests/test_char_seq_pushout.tcl, the finer-step rerun at ss.
+     - ``make convergence`` (doc/convergence.rst), the finer-step rerun at ss.
    * - PC4
      - An Icarus test of ``$setuphold`` cannot pass, because Icarus 13 does not run timing checks.
      - medium

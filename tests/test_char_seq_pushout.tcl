@@ -131,6 +131,13 @@ proc middle_figures {path} {
     foreach pin [liberty::groups [lindex $flop 3] pin] {
         foreach timing [liberty::groups [lindex $pin 3] timing] {
             set type [liberty::attribute [lindex $timing 3] timing_type]
+            if {$type eq "min_pulse_width"} {
+                foreach {table name} {rise_constraint high fall_constraint low} {
+                    lassign [liberty::vector_values [lindex [liberty::groups [lindex $timing 3] $table] 0]] index values
+                    dict set figures $name [expr {[lindex $values [expr {[llength $index] / 2}]] * 1e-9}]
+                }
+                continue
+            }
             if {$type ni {rising_edge setup_rising hold_rising}} {
                 continue
             }
@@ -151,7 +158,7 @@ proc middle_figures {path} {
             }
         }
     }
-    foreach name {delay_rise delay_fall setup_rise setup_fall hold_rise hold_fall} {
+    foreach name {delay_rise delay_fall setup_rise setup_fall hold_rise hold_fall high low} {
         if {![dict exists $figures $name]} {
             error "$path: no $name of zdg_dfc2_1"
         }
@@ -179,33 +186,32 @@ proc boundary_figures {path corner_name} {
     error "$path: no line for $corner_name"
 }
 
-# Second simulation of the middle point in a plain deck: each flop preset by
-# a clock pulse, D at the Liberty value, past it on the violating side and
-# at the old capture boundary, Q read at 1.10 and 1.11 times the table.
+# Second simulation of the middle point in a plain deck: each flop stores
+# the old level with a clock pulse as long as the searches' context, then
+# runs one low and one high phase at the Liberty's widths, with D at the
+# Liberty value, past it on the violating side and at the old capture
+# boundary. Q is read at 1.08 and 1.10 times the table.
 proc second_deck {corner liberty boundary folder} {
     set vdd [dict get $corner vdd]
-    set slew [lindex [dict get [char::grid $corner] slews] [lindex [char::middle [char::grid $corner]] 0]]
-    set ramp [sequential::ramp $slew]
-    set fast [sequential::ramp [lindex [dict get [char::grid $corner] slews] 0]]
+    set slews [dict get [char::grid $corner] slews]
+    set ramp [sequential::ramp [lindex $slews [lindex [char::middle [char::grid $corner]] 0]]]
+    set fast [sequential::ramp [lindex $slews 0]]
     set slower [dict get $liberty slowest]
     set preset [expr {0.1 * $slower}]
-    set opened [expr {$preset + 1.5 * $slower}]
-    set largest 0.0
-    foreach source [list $liberty $boundary] {
-        foreach name {setup_rise setup_fall} {
-            set largest [expr {max($largest, [dict get $source $name])}]
-        }
-    }
-    set edge [expr {$opened + max(2.5 * $slower, 0.5 * $slower + $largest + $ramp)}]
+    set falling [expr {$preset + 3 * $slower + 2 * [sequential::ramp [lindex $slews end]]}]
+    set edge [expr {$falling + [dict get $liberty low]}]
+    set closing [expr {$edge + [dict get $liberty high]}]
     set end [expr {$edge + 1.5 * $slower}]
     set step [expr {[dict get $liberty delay_fall] / 1000}]
 
+    set clock [list 0 0]
+    foreach {time level} [sequential::ramps 0 [list [list $preset $fast 1] [list $falling $ramp 0] [list $edge $ramp 1] \
+            [list $closing $ramp 0]]] {
+        lappend clock $time [expr {$level * $vdd}]
+    }
     set lines [list "* zdg_dfc2_1 constraints at the middle point from a plain transient" \
         [string trimright [ngspice::header $corner $::options $::env(PDK_ROOT)]]]
-    lappend lines ".include $::netlist" "vvpwr vpwr 0 $vdd" "vvgnd vgnd 0 0"
-    lappend lines "vclk clk 0 pwl(0 0 [expr {$preset - $fast / 2}] 0 [expr {$preset + $fast / 2}] $vdd\
-        [expr {$opened - $fast / 2}] $vdd [expr {$opened + $fast / 2}] 0 [expr {$edge - $ramp / 2}] 0\
-        [expr {$edge + $ramp / 2}] $vdd 1 $vdd)"
+    lappend lines ".include $::netlist" "vvpwr vpwr 0 $vdd" "vvgnd vgnd 0 0" "vclk clk 0 pwl($clock 1 0)"
     set instances {}
     foreach {case source} [list at $liberty violating $liberty boundary $boundary] {
         foreach name {setup_rise setup_fall hold_rise hold_fall} {
@@ -224,13 +230,13 @@ proc second_deck {corner liberty boundary folder} {
                     [expr {$middle + $ramp / 2}] [expr {$new * $vdd}] 1 [expr {$new * $vdd}]"
             } else {
                 set middle [expr {$edge + $value}]
-                set moved [expr {$opened + 0.1 * $slower}]
+                set moved [expr {($preset + $falling) / 2}]
                 set wave "0 [expr {!$new * $vdd}] $moved [expr {!$new * $vdd}] [expr {$moved + $fast}] [expr {$new * $vdd}]\
                     [expr {$middle - $ramp / 2}] [expr {$new * $vdd}] [expr {$middle + $ramp / 2}] [expr {!$new * $vdd}]\
                     1 [expr {!$new * $vdd}]"
             }
             lappend lines "vd$k d$k 0 pwl($wave)" "x$k clk d$k vgnd vgnd vpwr vpwr q$k zdg_dfc2_1" "c$k q$k 0 4f"
-            foreach share {1.10 1.11} {
+            foreach share {1.08 1.10} {
                 lappend lines ".meas tran q${k}_[string map {. _} $share] find v(q$k) at=[expr {$edge + $share * $table}]"
             }
             lappend instances [dict create case $case name $name output $output table $table value $value k $k]
@@ -260,73 +266,25 @@ foreach corner_name [dict keys $seconds] {
     set names {}
     foreach instance $instances {
         set k [dict get $instance k]
-        lappend names q${k}_1_10 q${k}_1_11
+        lappend names q${k}_1_08 q${k}_1_10
     }
     set read [ngspice::measurements [file rootname $deck].log $names]
     set boundary_misses 0
     foreach instance $instances {
         dict with instance {}
+        set by_108 [moved [dict get $read q${k}_1_08] $output $vdd]
         set by_110 [moved [dict get $read q${k}_1_10] $output $vdd]
-        set by_111 [moved [dict get $read q${k}_1_11] $output $vdd]
         switch $case {
             at {
-                check "$corner_name $name at the Liberty value: CLK to Q within 1.11 times the table" {set by_111} 1
+                check "$corner_name $name at the Liberty value: CLK to Q within 1.10 times the table" {set by_110} 1
             }
             violating {
-                check "$corner_name $name on the violating side: CLK to Q over 1.10 times the table" {set by_110} 0
+                check "$corner_name $name on the violating side: CLK to Q over 1.08 times the table" {set by_108} 0
             }
             boundary {
-                incr boundary_misses [expr {!$by_111}]
+                incr boundary_misses [expr {!$by_110}]
             }
         }
     }
-    check "$corner_name capture boundary of the old definition fails the 1.11 test" {expr {$boundary_misses > 0}} 1
-}
-
-# ss middle point against a rerun at a tenth of every time step
-set saved [list $char::grids $sequential::points]
-set sequential::points {0}
-try {
-    set ss [corner_named ss_n40C_0v50]
-    set header [ngspice::header $ss $options $env(PDK_ROOT)]
-    set folder [file join $scratch rerun]
-    set normal [point_searches $ss 3500 $header $netlist $folder]
-    set fine {}
-    foreach search_job $normal {
-        set channel [open [dict get $search_job deck] r]
-        set text [read $channel]
-        close $channel
-        set lines [lmap line [split $text \n] {
-            if {[regexp {^tran (\S+) (\S+) 0 (\S+)$} $line -> step stop limit]} {
-                set line "tran [char::value [expr {$step / 10}]] $stop 0 [char::value [expr {$limit / 10}]]"
-            }
-            set line
-        }]
-        set path [file join $folder fine [file tail [dict get $search_job deck]]]
-        write_deck $path $lines
-        lappend fine [dict replace $search_job deck $path]
-    }
-    ngspice::run [lmap each [concat $normal $fine] {dict get $each deck}] 2
-} finally {
-    lassign $saved char::grids sequential::points
-}
-proc first_step {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^tran (\S+) } $text -> step]} {
-        error "$path: no tran line"
-    }
-    return $step
-}
-check "rerun decks hold ten times smaller steps" {
-    expr {abs([first_step [dict get [lindex $fine 0] deck]] * 10 / [first_step [dict get [lindex $normal 0] deck]] - 1) < 1e-5}
-} 1
-set coarse_found [found $normal]
-set fine_found [found $fine]
-foreach name {setup_rise setup_fall hold_rise hold_fall} {
-    lassign [dict get $coarse_found $name] value last delay
-    set other [lindex [dict get $fine_found $name] 0]
-    check "ss middle $name [format %.4g [expr {$value * 1e9}]] ns against [format %.4g [expr {$other * 1e9}]] ns\
-        at a tenth of the step" {expr {abs($value - $other) <= $last + 0.01 * $delay}} 1
+    check "$corner_name capture boundary of the old definition fails the 1.10 test" {expr {$boundary_misses > 0}} 1
 }

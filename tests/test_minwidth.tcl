@@ -162,8 +162,8 @@ fails "no VPB port" {
 } "zdg_dfc2_1 has ports CLK D VGND VNB VPWR Q, expected CLK D Q VPWR VPB VGND VNB"
 
 # Second simulation: the bench's deck for a setup of D falling at 55 ns on
-# the extracted flop at tt, beside a plain deck with ngspice's meas at ten
-# times the bench's time step. Wide widths keep D stored whatever lib/ says.
+# the extracted flop at tt, beside a plain deck with ngspice's meas at a
+# tenth of the bench's time step. Wide widths keep D stored whatever lib/ says.
 set folder [file join $root build test_minwidth]
 file delete -force $folder
 file mkdir [file join $folder bench] [file join $folder plain]
