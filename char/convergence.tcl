@@ -79,6 +79,12 @@ proc convergence::found {name jobs} {
     return $result
 }
 
+# a rerun agrees within one last bracket and 1 % of CLK to Q, in ns
+proc convergence::within {search value other} {
+    set allowed [expr {([dict get $search last] + 0.01 * [dict get $search delay]) * 1e9}]
+    return [list [expr {abs($value - $other) <= $allowed}] $allowed]
+}
+
 proc convergence::main {arguments} {
     set options [dict create --jobs 2]
     foreach {key value} $arguments {
@@ -126,7 +132,7 @@ proc convergence::main {arguments} {
 
     set commit [string trim [exec git rev-parse --short HEAD]]
     set lines [list "Flip-flop search study" "======================" ""]
-    lappend lines "Written by char/convergence.tcl (\`\`make convergence\`\`) at commit $commit, with the Liberty widths of lib/ and the extracted zdg_dfc2_1. Each search is the one of \`\`make lib\`\` at the middle point (4 fF), in a clock at both minimum widths." ""
+    lappend lines "Written by char/convergence.tcl (\`\`make convergence\`\`) at commit $commit, with the Liberty widths of lib/ and the extracted zdg_dfc2_1. Each search is the one of \`\`make lib\`\` at the middle point (4 fF), in a clock at both minimum widths. The decks hold only the middle point, so CLK is high for a shorter time before that clock than in the decks of \`\`make lib\`\`, which span every slew, and a setup can come out below the Liberty's." ""
     lappend lines "At ss_n40C_0v50 every trial was rerun at a tenth of its time step. The two must agree within one last bracket plus 1 % of CLK to Q." ""
     lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - constraint" "     - step of make lib (ns)" "     - a tenth of it (ns)" "     - allowed (ns)" "     - within"
     set normal [convergence::found $name [dict get $runs ss_n40C_0v50 normal]]
@@ -135,10 +141,9 @@ proc convergence::main {arguments} {
     dict for {key entry} $normal {
         lassign $entry search value
         set other [lindex [dict get $finer $key] 1]
-        set allowed [expr {([dict get $search last] + 0.01 * [dict get $search delay]) * 1e9}]
-        set within [expr {abs($value - $other) <= $allowed}]
+        lassign [convergence::within $search $value $other] within allowed
         incr failed [expr {!$within}]
-        lappend lines "   * - [string map {_ { D }} $key]" "     - [format %.5g $value]" "     - [format %.5g $other]" \
+        lappend lines "   * - [string map {_ { D }} $key]" "     - [format %.6g $value]" "     - [format %.6g $other]" \
             "     - [format %.4g $allowed]" "     - [expr {$within ? "yes" : "no"}]"
     }
     lappend lines "" "The capture boundary is the same search with the deadline at four times the table's CLK to Q in place of 1.08 times." ""
@@ -147,8 +152,8 @@ proc convergence::main {arguments} {
         set boundary [convergence::found $name [dict get $runs $corner_name boundary]]
         set pushed [convergence::found $name [dict get $runs $corner_name normal]]
         dict for {key entry} $boundary {
-            lappend lines "   * - $corner_name" "     - [string map {_ { D }} $key]" "     - [format %.5g [lindex $entry 1]]" \
-                "     - [format %.5g [lindex [dict get $pushed $key] 1]]"
+            lappend lines "   * - $corner_name" "     - [string map {_ { D }} $key]" "     - [format %.6g [lindex $entry 1]]" \
+                "     - [format %.6g [lindex [dict get $pushed $key] 1]]"
         }
     }
     char::write [dict get $options --out] $lines
