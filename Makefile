@@ -91,7 +91,7 @@ balance:
 	tclsh leaf/balance.tcl
 
 # flop searches at the middle point against a tenth of their step and the
-# capture boundary, written to doc/convergence.rst; CI never runs it
+# capture boundary, written to doc/convergence.rst, never in CI
 convergence: extract
 	tclsh char/convergence.tcl --netlists build/extracted --config $(CONFIG) --limits $(LIMITS) \
 		--lib lib --out doc/convergence.rst --jobs $(JOBS)

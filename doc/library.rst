@@ -219,7 +219,7 @@ The bench minwidth_dfc2_1 (benches/minwidth.tcl) checks this on the extracted ce
 
 Every constraint holds for a flop that is being clocked. The node between the stacked pMOS of each clocked inverter keeps the level of the last clock phase in which its inverter was enabled for far longer than a clock period, so a flop started from the operating point alone carries other charge into the race. In plain transients of the extracted cell at tt, run on 2026-12-20 and not committed, D falling 865 ns before CLK with 55 ns slews gave a CLK to Q of 961 ns from the operating point and 1006 ns after a clock pulse 1.74 us wide and 5 us of low clock. Each search deck therefore first takes the flop through its context once, with Q held at its level and a clock pulse of fast edges. For the settled CLK to Q, the pulse lasts 1.5 times the longest settled CLK to Q of the tables at the middle load (3.09 us at tt, 305 us at ss), and CLK then stays low for 2.5 times that delay. Every width and constraint trial starts with CLK high, and its context pulse lasts three times the slowest CLK to Q of its deck plus twice its slowest D ramp (11.17 us at tt and 1.110 ms at ss for the constraint decks). Every trial then starts from the operating point with each node of the cell held at its level at the end of the context by a 1 mS source, released before the first edge.
 
-A cycle at the minimum widths also depends on how long CLK was high before it. In runs on 2026-12-20, not committed, of the cases of that bench with a Liberty searched to 1.1 times the settled CLK to Q, a high phase of 4 to 40 us at tt and 0.4 to 4 ms at ss moved CLK to Q at the Liberty's setup or hold by up to 1.7 % of its table value, and the searches ended up to 1.1 % under the bench. The hold of D rising at 1500 ns D and 55 ns CLK slews at tt came out 1024.8, 1041.3, 1074.3 and 1090.9 ns after high phases of 1.74, 5.8, 23.2 and 46.4 us. The tables therefore hold within 10 % for a clock whose high phase before a minimum low phase is no longer than the context's, and a longer one may need margin beyond them.
+A cycle at the minimum widths also depends on how long CLK was high before it. In runs on 2026-12-20, not committed, of the cases of that bench with a Liberty searched to 1.1 times the settled CLK to Q, a high phase of 4 to 40 us at tt and 0.4 to 4 ms at ss moved CLK to Q at the Liberty's setup or hold by up to 1.7 % of its table value, and the bench read up to 1.111 times the table where the searches had stopped at 1.1 times. The hold of D rising at 1500 ns D and 55 ns CLK slews at tt came out 1024.8, 1041.3, 1074.3 and 1090.9 ns after high phases of 1.74, 5.8, 23.2 and 46.4 us. The tables therefore hold within 10 % for a clock whose high phase before a minimum low phase is no longer than the context's, and a longer one may need margin beyond them.
 
 Each search is resolved by count. The bracket of a constraint spans the slower of the two settled CLK to Q delays at that clock slew, or the minimum low width where that is longer, plus the whole D ramp, on either side of the clock edge. The slower delay is taken because the master can take longer for a falling D than Q takes to fall (at 2 ns slews at tt, setup of D falling is 988.6 ns against a falling CLK to Q of 843.5 ns). Both ends are tried first and must straddle the boundary, or the run stops. The bracket is then halved a number of times fixed before the search starts, the least that brings it under 1 % of the CLK to Q against which the push-out is measured. Every trial of the search has a maximum time step of a tenth of that last bracket, and the passing end is kept. The resolution below comes from the run of ``make lib`` on 2026-12-20 whose Liberty is committed.
 
@@ -241,7 +241,7 @@ Each search is resolved by count. The bracket of a constraint spans the slower o
 
 The minimum widths are searched the same way and before setup and hold, from no pulse to the ramp plus three times CLK to Q, with the same count and time step rule. Every clock edge keeps the table's slew and the clock is a sum of ramps, so a pulse narrower than its ramp stops short of the rail, as the sign-off's own trial does. Widths are measured at 50 %, and D is at its new level from long before CLK falls. The low width comes first. CLK falls, rises after the tried width and stays high, and the trial passes when Q crosses 50 % within 1.025 times the table's CLK to Q of the rising edge, stays past it and ends within 10 % of the rail. The high width follows in a clock that is low for the low width just found (the wider of Q rising and falling) before the tried high pulse, and passes within 1.05 times. Setup and hold take the rest of the 10 %. CLK to Q rises steeply as a phase nears the width that only captures, so the share that the widths take moves them little. At tt with 55 ns slews and D settled, low phases of 1.2 and 1.3 times the 1343.3 ns that such a capture search gave pushed CLK to Q out by 24 % and 0.6 % (plain transients, run on 2026-12-20 and not committed). No point ends on a bound, because the narrowest pulse tried has no width and fails at every point, and a search whose narrowest pulse passes stops the run.
 
-The capture boundary (the latest D that is still stored, whatever the delay) and the push-out constraint differ most for a falling D, whose X rises through the stacked pMOS of the master clocked inverter, so that CLK to Q grows gradually. The boundary figures below come from the same search decks, in the same clock at both minimum widths, run on 2026-12-20 with the deadline at four times the table's CLK to Q at the middle point of each corner (55 ns or 3.5 us slews, 4 fF). The push-out figures are those of the committed Liberty. At ss the hold of a rising D reaches its boundary within one last bracket (0.77 us) of the push-out, so both searches end on the same value. At tt the push-out hold of a rising D is exactly zero, the middle of its bracket and the first value tried, because the push-out lies less than one last bracket below it.
+The capture boundary (the latest D that is still stored, whatever the delay) and the push-out constraint differ most for a falling D, whose X rises through the stacked pMOS of the master clocked inverter, so that CLK to Q grows gradually. The figures below come from ``make convergence`` (doc/convergence.rst), which searches each constraint at the middle point of each corner (55 ns or 3.5 us slews, 4 fF) in the same clock at both minimum widths, with the deadline at 1.08 and at four times the table's CLK to Q. Its decks hold the middle point alone, so CLK is high for a shorter time before the cycle than in the decks of ``make lib``, and its setups come out up to 7.1 ns (tt) and 0.77 us (ss) below the Liberty's. At ss the hold of a rising D reaches its boundary within one last bracket (0.77 us) of the push-out, so both searches end on the same value. At tt the push-out hold of a rising D is exactly zero, the middle of its bracket and the first value tried, because the push-out lies less than one last bracket below it.
 
 .. list-table::
    :header-rows: 1
@@ -253,14 +253,14 @@ The capture boundary (the latest D that is still stored, whatever the delay) and
      - ss push-out
    * - setup, D rising
      - 150.0 ns
-     - 200.0 ns
+     - 192.8 ns
      - 10.81 us
      - 14.67 us
    * - setup, D falling
      - 864.1 ns
-     - 971.3 ns
+     - 964.1 ns
      - 101.9 us
-     - 110.4 us
+     - 109.6 us
    * - hold, D rising
      - −21.4 ns
      - 0 ns

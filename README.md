@@ -12,7 +12,7 @@ A machine needs the sky130A PDK under `$PDK_ROOT`, Magic, Netgen, ngspice, KLayo
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failing item is on signoff/pending, which lists what is not built or not met yet.
 
-`make update` copies the built views into the committed cells/, lef/, lib/ and verilog/. CI never runs it, so the sign-off compares a fresh build with what was committed. `make balance` repeats the pMOS balance sweep and the clocked-inverter study (doc/sizing.rst) and rewrites leaf/sizes.tcl. `make cell CELLS=NAME` rebuilds one cell's layout and copies its schematic into cells/, which the fault builds use.
+`make update` copies the built views into the committed cells/, lef/, lib/ and verilog/. CI never runs it, so the sign-off compares a fresh build with what was committed. `make balance` repeats the pMOS balance sweep and the clocked-inverter study (doc/sizing.rst) and rewrites leaf/sizes.tcl. `make cell CELLS=NAME` rebuilds one cell's layout and copies its schematic into cells/, which the fault builds use. `make convergence` reruns the flop's middle-point searches at a tenth of their time step, searches the capture boundary beside the push-out, and writes doc/convergence.rst. CI never runs it.
 
 ## Layout
 
