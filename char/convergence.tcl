@@ -68,12 +68,12 @@ proc convergence::finer {jobs folder} {
 
 # search and value in ns by kind and D edge
 proc convergence::found {name jobs} {
+    set values [sequential::found $name $jobs]
     set result [dict create]
     foreach job $jobs {
-        set values [char::measurements $job]
         foreach search [dict get $job searches] {
-            dict set result [dict get $search kind]_[dict get $search edge] \
-                [list $search [sequential::bisection_value $name $values $search [dict get $job deck]]]
+            set keys [lmap key {kind edge row column} {dict get $search $key}]
+            dict set result [join [lrange $keys 0 1] _] [list $search [dict get $values {*}$keys]]
         }
     }
     return $result

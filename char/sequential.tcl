@@ -240,17 +240,25 @@ proc sequential::search {tag kind edge output data_slew clock_slew point row col
         lower $lower upper $upper low $low high $high halvings $count last $last step [expr {$last / $sequential::bracket_steps}]]
 }
 
-# widths in s by clock point, the wider of Q rising and falling
-proc sequential::stage_widths {title search_jobs} {
-    set found [sequential::found $title $search_jobs]
+# widths in ns by kind and clock point, the wider of Q rising and falling
+proc sequential::clock_widths {found} {
     set widths [dict create]
     foreach kind {low high} {
-        if {![dict exists $found $kind]} {
-            continue
+        if {[dict exists $found $kind]} {
+            dict set widths $kind [lmap k [lsearch -all $sequential::points *] {
+                sequential::widest [dict get $found $kind rise $k 0] [dict get $found $kind fall $k 0]
+            }]
         }
-        foreach k [lsearch -all $sequential::points *] {
-            dict set widths $k $kind [expr {1e-9 * [sequential::widest [dict get $found $kind rise $k 0] \
-                [dict get $found $kind fall $k 0]]}]
+    }
+    return $widths
+}
+
+# the same in s by clock point, for the stages after
+proc sequential::stage_widths {title search_jobs} {
+    set widths [dict create]
+    dict for {kind values} [sequential::clock_widths [sequential::found $title $search_jobs]] {
+        foreach value $values k [lsearch -all $values *] {
+            dict set widths $k $kind [expr {1e-9 * $value}]
         }
     }
     return $widths
@@ -996,13 +1004,7 @@ proc sequential::figures {name cell corner job searches} {
         lappend constraints $group
     }
     dict set inputs [dict get $pins data] constraints $constraints
-    set widths [dict create index $index]
-    foreach kind {high low} {
-        dict set widths $kind [lmap k [lsearch -all $index *] {
-            sequential::widest [dict get $found $kind rise $k 0] [dict get $found $kind fall $k 0]
-        }]
-    }
-    dict set inputs [dict get $pins clock] widths $widths
+    dict set inputs [dict get $pins clock] widths [dict merge [dict create index $index] [sequential::clock_widths $found]]
 
     return [dict create leakage $states inputs $inputs outputs [dict get $cell outputs] timing [list $arc] \
         ff [dict get $cell ff]]

@@ -48,9 +48,7 @@ proc stand_in_answer {kind edge scale ramp push} {
     return [expr {$ramp / 2 - [ramp_elapsed [expr {(1 - $x0) / 2}] [dict get $master $edge] $ramp]}]
 }
 
-# Constraint searches at one point, in a clock low for 3 and high for 2
-# slower CLK to Q: long enough that the master has followed D before the
-# edge and Q has passed its deadline before CLK falls again.
+# constraint searches at one point, in a clock wide enough that neither width binds
 proc point_searches {corner slew header path folder} {
     dict set ::char::grids [dict get $corner name] slews [list $slew]
     dict set ::char::grids [dict get $corner name] loads {4}
@@ -99,10 +97,8 @@ try {
     lassign $saved char::grids sequential::points
 }
 
-# The passing end lies within one last bracket above the answer. The
-# deadline is the table's CLK to Q and the push-out less the history's
-# share, and the stand-in's own CLK to Q is the settled one: the rest is
-# the time that regeneration may take.
+# the passing end lies within one last bracket above the answer, and regeneration
+# may take the deadline less the stand-in's settled CLK to Q
 dict for {scale entry} $stand_in {
     lassign $entry results factor ramp
     foreach name {setup_rise setup_fall hold_rise hold_fall} {
@@ -186,11 +182,8 @@ proc boundary_figures {path corner_name} {
     error "$path: no line for $corner_name"
 }
 
-# Second simulation of the middle point in a plain deck: each flop stores
-# the old level with a clock pulse as long as the searches' context, then
-# runs one low and one high phase at the Liberty's widths, with D at the
-# Liberty value, past it on the violating side and at the old capture
-# boundary. Q is read at 1.08 and 1.10 times the table.
+# second simulation of the middle point: a plain deck with the searches'
+# context and one cycle at the Liberty's widths, Q read at 1.08 and 1.10 times the table
 proc second_deck {corner liberty boundary folder} {
     set vdd [dict get $corner vdd]
     set slews [dict get [char::grid $corner] slews]

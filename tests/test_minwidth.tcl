@@ -161,9 +161,9 @@ fails "no VPB port" {
     minwidth::deck unused.spice title header netlist zdg_dfc2_1 {CLK D VGND VNB VPWR Q} {} 0.5 .
 } "zdg_dfc2_1 has ports CLK D VGND VNB VPWR Q, expected CLK D Q VPWR VPB VGND VNB"
 
-# Second simulation: the bench's deck for a setup of D falling at 55 ns on
-# the extracted flop at tt, beside a plain deck with ngspice's meas at a
-# tenth of the bench's time step. Wide widths keep D stored whatever lib/ says.
+# second simulation: the bench's deck against a plain meas deck at a tenth
+# of its step, setup of D falling at 55 ns at tt, with widths that store D
+# whatever lib/ says
 set folder [file join $root build test_minwidth]
 file delete -force $folder
 file mkdir [file join $folder bench] [file join $folder plain]
@@ -183,9 +183,8 @@ set files [minwidth::deck $deck "setup of D falling at 55 ns" $header $netlist z
 bench::simulate $deck
 set delay [minwidth::measure [bench::read_waves [lindex $files 0] {v(clk) v(q)}] $case 0.5]
 
-# The plain deck starts from the operating point with CLK low and D high,
-# which holds Q high, and has D fall at 100 ns and CLK rise at 1300 ns. Its
-# time step makes it the slow run of the file, so it has no first CLK pulse.
+# plain deck from the operating point with Q high and no first CLK pulse,
+# because its step makes it the slow run of the file
 set ramp [expr {55.0 / 0.6}]
 proc minwidth_ramp {middle ramp from to} {
     return [format "%.4fn %s %.4fn %s" [expr {$middle - $ramp / 2}] $from [expr {$middle + $ramp / 2}] $to]
