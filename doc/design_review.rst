@@ -272,3 +272,8 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - high
      - Widths first, then setup and hold in a clock at both.
      - bench minwidth_dfc2_1.
+   * - R49
+     - No load was given for out, which one zdg_inv_1 drives at the ring's rate. Near the top of its Liberty range, out misses the rails.
+     - low
+     - The port table names the load out is meant for.
+     - no bench.

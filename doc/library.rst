@@ -461,7 +461,7 @@ block/core.v (module zdg_core) is a five-stage ring of zdg_dcdly_1, whose last n
      - clock of zdg_dfc2_1
    * - out
      - output
-     - ring node after zdg_clkinv_1 and zdg_inv_1
+     - ring node after zdg_clkinv_1 and zdg_inv_1, driven by that one zdg_inv_1 and meant for a few gate inputs. With a load near the top of zdg_inv_1's Liberty range, out does not reach the rails at the ring's frequency.
    * - q
      - output
      - ring node 2, sampled on the rising edge of clk
