@@ -14,31 +14,6 @@ namespace eval minwidth {
     variable window 3.0
 }
 
-# timing group of a pin by type and related pin
-proc minwidth::timing {cell pin type} {
-    set found {}
-    foreach group [liberty::groups [lindex $cell 3] pin $pin] {
-        foreach timing [liberty::groups [lindex $group 3] timing] {
-            set items [lindex $timing 3]
-            if {![catch {liberty::attribute $items timing_type} kind] && $kind eq $type} {
-                lappend found $items
-            }
-        }
-    }
-    if {[llength $found] != 1} {
-        error "[lindex $cell 2 0]: [llength $found] $type groups on pin $pin, one expected"
-    }
-    return [lindex $found 0]
-}
-
-proc minwidth::table {items name} {
-    set tables [liberty::groups $items $name]
-    if {[llength $tables] != 1} {
-        error "[llength $tables] $name tables, one expected"
-    }
-    return [lindex $tables 0]
-}
-
 proc minwidth::position {index value what} {
     set k [lsearch -exact -real $index $value]
     if {$k < 0} {
@@ -52,9 +27,9 @@ proc minwidth::limits {path name clock data output load} {
     set cell [specify::cell_group [liberty::read $path] $name]
     set limits [dict create]
 
-    set widths [minwidth::timing $cell $clock min_pulse_width]
-    lassign [liberty::vector_values [minwidth::table $widths rise_constraint]] slews high
-    lassign [liberty::vector_values [minwidth::table $widths fall_constraint]] low_slews low
+    set widths [liberty::timing $cell $clock min_pulse_width]
+    lassign [liberty::vector_values [liberty::one $widths rise_constraint]] slews high
+    lassign [liberty::vector_values [liberty::one $widths fall_constraint]] low_slews low
     if {$low_slews ne $slews} {
         error "$path: the high and low widths of $name have other slews"
     }
@@ -63,9 +38,9 @@ proc minwidth::limits {path name clock data output load} {
     dict set limits low $low
 
     foreach kind {setup hold} {
-        set items [minwidth::timing $cell $data ${kind}_rising]
+        set items [liberty::timing $cell $data ${kind}_rising]
         foreach edge {rise fall} {
-            lassign [liberty::table_values [minwidth::table $items ${edge}_constraint]] index1 index2 rows
+            lassign [liberty::table_values [liberty::one $items ${edge}_constraint]] index1 index2 rows
             if {$index1 ne $slews || $index2 ne $slews} {
                 error "$path: the $kind table of D $edge is not on the slews of the widths"
             }
@@ -73,9 +48,9 @@ proc minwidth::limits {path name clock data output load} {
         }
     }
 
-    set arc [minwidth::timing $cell $output rising_edge]
+    set arc [liberty::timing $cell $output rising_edge]
     foreach edge {rise fall} {
-        lassign [liberty::table_values [minwidth::table $arc cell_$edge]] index1 index2 rows
+        lassign [liberty::table_values [liberty::one $arc cell_$edge]] index1 index2 rows
         set column [minwidth::position $index2 $load "$path: $name has a load"]
         dict set limits delay $edge [lmap slew $slews {
             lindex $rows [minwidth::position $index1 $slew "$path: $name has a clock slew"] $column

@@ -10,21 +10,13 @@ namespace eval convergence {}
 # widths in s at the middle clock slew of a Liberty file
 proc convergence::widths {path name} {
     set cell [specify::cell_group [liberty::read $path] $name]
-    foreach pin [liberty::groups [lindex $cell 3] pin] {
-        foreach timing [liberty::groups [lindex $pin 3] timing] {
-            set items [lindex $timing 3]
-            if {[catch {liberty::attribute $items timing_type} type] || $type ne "min_pulse_width"} {
-                continue
-            }
-            set widths [dict create]
-            foreach {table kind} {rise_constraint high fall_constraint low} {
-                lassign [liberty::vector_values [lindex [liberty::groups $items $table] 0]] index values
-                dict set widths $kind [expr {[lindex $values [expr {[llength $index] / 2}]] * 1e-9}]
-            }
-            return [dict create 0 $widths]
-        }
+    set items [liberty::timing $cell [dict get [sequential::pins $name [cells::get $name]] clock] min_pulse_width]
+    set widths [dict create]
+    foreach {table kind} {rise_constraint high fall_constraint low} {
+        lassign [liberty::vector_values [liberty::one $items $table]] index values
+        dict set widths $kind [expr {[lindex $values [expr {[llength $index] / 2}]] * 1e-9}]
     }
-    error "$path: $name has no min_pulse_width"
+    return [dict create 0 $widths]
 }
 
 # constraint search decks at the middle point of a corner, in a clock at the

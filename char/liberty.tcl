@@ -459,6 +459,32 @@ proc liberty::groups {items kind {argument *}} {
     return $list
 }
 
+# timing group of a pin by type
+proc liberty::timing {cell pin type} {
+    set found {}
+    foreach group [liberty::groups [lindex $cell 3] pin $pin] {
+        foreach timing [liberty::groups [lindex $group 3] timing] {
+            set items [lindex $timing 3]
+            if {![catch {liberty::attribute $items timing_type} kind] && $kind eq $type} {
+                lappend found $items
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[lindex $cell 2 0]: [llength $found] $type groups on pin $pin, one expected"
+    }
+    return [lindex $found 0]
+}
+
+# the one child group of a kind
+proc liberty::one {items name} {
+    set tables [liberty::groups $items $name]
+    if {[llength $tables] != 1} {
+        error "[llength $tables] $name tables, one expected"
+    }
+    return [lindex $tables 0]
+}
+
 proc liberty::attribute {items name} {
     foreach item $items {
         if {[lindex $item 0] eq "simple" && [lindex $item 1] eq $name} {

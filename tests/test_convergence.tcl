@@ -5,7 +5,7 @@ set cases [file join $root tests cases]
 # widths at the middle slew, high unlike low
 check "middle widths of a Liberty" {convergence::widths [file join $cases minwidth_good.lib] zdg_dfc2_1} \
     [dict create 0 [dict create high [expr {700 * 1e-9}] low [expr {1300 * 1e-9}]]]
-fails "no min_pulse_width" {convergence::widths [file join $cases minwidth_no_width.lib] zdg_dfc2_1} "*has no min_pulse_width"
+fails "no min_pulse_width" {convergence::widths [file join $cases minwidth_no_width.lib] zdg_dfc2_1} "*zdg_dfc2_1: 0 min_pulse_width groups on pin CLK, one expected"
 fails "no such cell" {convergence::widths [file join $cases minwidth_good.lib] zdg_nokit_1} "*has no cell zdg_nokit_1"
 fails "garbled Liberty" {convergence::widths [file join $cases minwidth_garbled.lib] zdg_dfc2_1} "*minwidth_garbled.lib: cannot parse at 'setup time'"
 
