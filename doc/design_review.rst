@@ -277,3 +277,8 @@ The plan was reviewed before any cell was drawn, and again by reading cases agai
      - low
      - The port table names the load out is meant for.
      - no bench.
+   * - R50
+     - The documents said the project's runs used the sign-off's models. They read them in ngspice's default mode, the sign-off in hsa mode, which bin the 0.55 um pMOS apart at ss_n40C_0v50.
+     - low
+     - Characterisation names the mode.
+     - no bench.

@@ -203,7 +203,7 @@ Corners
 Characterisation
 ----------------
 
-char/char.tcl runs one ngspice process for each cell and corner, with the models and gmin (1e-18 S) that the sign-off uses. Every ngspice run of the project, in char/, the benches, the balance sweep and the tests, goes through one runner (char/ngspice.tcl), which holds ngspice to one solver thread with a .spiceinit in the run folder. Inputs are straight ramps, slews are measured from 20 to 80 % and delays at 50 %. Each table is 7 by 7: input slews of 2 to 1500 ns at tt and 100 ns to 150 us at ss, loads of 0.5 to 32 fF at both.
+char/char.tcl runs one ngspice process for each cell and corner, with the model files and gmin (1e-18 S) that the sign-off uses. Every ngspice run of the project, in char/, the benches, the balance sweep and the tests, goes through one runner (char/ngspice.tcl), which holds ngspice to one solver thread with a .spiceinit in the run folder. That .spiceinit holds only the thread count, so the project's runs read the kit's models in ngspice's default mode, not in the ``ngbehavior=hsa`` mode that the sign-off's own simulations use. The two modes take the 0.55 um pMOS from different bins of the kit's model, and at ss_n40C_0v50 the figures here differ from a run in hsa mode. Inputs are straight ramps, slews are measured from 20 to 80 % and delays at 50 %. Each table is 7 by 7: input slews of 2 to 1500 ns at tt and 100 ns to 150 us at ss, loads of 0.5 to 32 fF at both.
 
 Leakage is the power of every source in each input state, the input's included. It is computed by KCL from the currents of the sources at 0 V. The sources at VDD feed the nwell through the models' 50 ohm body resistors, and their currents carry about 2.8e-17 A (2^-55 A) of solver rounding, which at ss is more than the devices draw. The sign-off's own leakage deck reads those sources, so at ss_n40C_0v50 it gives 1.4 and 2.1 times the Liberty figures, and its two items stand on signoff/pending as a tool row (design review R24). Internal energy is the supply energy less leakage, and less the load's CV² on a rising output, so the falling-output energy of zdg_inv_1 is negative (gate coupling returns charge to VPWR) while the sum of both edges is positive. The Verilog models in verilog/ take their specify delays from entry (1,1) of the slow corner's tables (char/specify.tcl).
 
